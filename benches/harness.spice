@@ -1,0 +1,61 @@
+* The macro benches' common harness: the macro, its input drivers and its output loads.
+*
+* Every input pin is driven from the stimulus source (benches/stim/NAME.spice, node s_NAME)
+* through a kit buffer, which gives the pin a real source impedance and real edges; the
+* clock through a larger buffer, as a clock tree's last stage would. Each Q is loaded by a
+* kit inverter, its next stage. Drivers and loads run from the bench supply vddi, so that
+* the macro's own supplies (vdd, vddc, vdda) carry only its own current.
+Xb_clk s_clk 0 0 vddi vddi clk sky130_fd_sc_hd__buf_8
+Xb_rst_n s_rst_n 0 0 vddi vddi rst_n sky130_fd_sc_hd__buf_2
+Xb_en s_en 0 0 vddi vddi en sky130_fd_sc_hd__buf_2
+Xb_we s_we 0 0 vddi vddi we sky130_fd_sc_hd__buf_2
+Xb_a0 s_a0 0 0 vddi vddi a0 sky130_fd_sc_hd__buf_2
+Xb_a1 s_a1 0 0 vddi vddi a1 sky130_fd_sc_hd__buf_2
+Xb_a2 s_a2 0 0 vddi vddi a2 sky130_fd_sc_hd__buf_2
+Xb_a3 s_a3 0 0 vddi vddi a3 sky130_fd_sc_hd__buf_2
+Xb_d0 s_d0 0 0 vddi vddi d0 sky130_fd_sc_hd__buf_2
+Xb_d1 s_d1 0 0 vddi vddi d1 sky130_fd_sc_hd__buf_2
+Xb_d2 s_d2 0 0 vddi vddi d2 sky130_fd_sc_hd__buf_2
+Xb_d3 s_d3 0 0 vddi vddi d3 sky130_fd_sc_hd__buf_2
+Xb_d4 s_d4 0 0 vddi vddi d4 sky130_fd_sc_hd__buf_2
+Xb_d5 s_d5 0 0 vddi vddi d5 sky130_fd_sc_hd__buf_2
+Xb_d6 s_d6 0 0 vddi vddi d6 sky130_fd_sc_hd__buf_2
+Xb_d7 s_d7 0 0 vddi vddi d7 sky130_fd_sc_hd__buf_2
+Xb_d8 s_d8 0 0 vddi vddi d8 sky130_fd_sc_hd__buf_2
+Xb_d9 s_d9 0 0 vddi vddi d9 sky130_fd_sc_hd__buf_2
+Xb_d10 s_d10 0 0 vddi vddi d10 sky130_fd_sc_hd__buf_2
+Xb_d11 s_d11 0 0 vddi vddi d11 sky130_fd_sc_hd__buf_2
+Xb_d12 s_d12 0 0 vddi vddi d12 sky130_fd_sc_hd__buf_2
+Xb_d13 s_d13 0 0 vddi vddi d13 sky130_fd_sc_hd__buf_2
+Xb_d14 s_d14 0 0 vddi vddi d14 sky130_fd_sc_hd__buf_2
+Xb_d15 s_d15 0 0 vddi vddi d15 sky130_fd_sc_hd__buf_2
+
+XDUT clk en we a3 a2 a1 a0
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ rst_n
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vdd vddc vdda 0 makeram
+
+Xl_q0 q0 0 0 vddi vddi ql0 sky130_fd_sc_hd__inv_1
+Xl_q1 q1 0 0 vddi vddi ql1 sky130_fd_sc_hd__inv_1
+Xl_q2 q2 0 0 vddi vddi ql2 sky130_fd_sc_hd__inv_1
+Xl_q3 q3 0 0 vddi vddi ql3 sky130_fd_sc_hd__inv_1
+Xl_q4 q4 0 0 vddi vddi ql4 sky130_fd_sc_hd__inv_1
+Xl_q5 q5 0 0 vddi vddi ql5 sky130_fd_sc_hd__inv_1
+Xl_q6 q6 0 0 vddi vddi ql6 sky130_fd_sc_hd__inv_1
+Xl_q7 q7 0 0 vddi vddi ql7 sky130_fd_sc_hd__inv_1
+Xl_q8 q8 0 0 vddi vddi ql8 sky130_fd_sc_hd__inv_1
+Xl_q9 q9 0 0 vddi vddi ql9 sky130_fd_sc_hd__inv_1
+Xl_q10 q10 0 0 vddi vddi ql10 sky130_fd_sc_hd__inv_1
+Xl_q11 q11 0 0 vddi vddi ql11 sky130_fd_sc_hd__inv_1
+Xl_q12 q12 0 0 vddi vddi ql12 sky130_fd_sc_hd__inv_1
+Xl_q13 q13 0 0 vddi vddi ql13 sky130_fd_sc_hd__inv_1
+Xl_q14 q14 0 0 vddi vddi ql14 sky130_fd_sc_hd__inv_1
+Xl_q15 q15 0 0 vddi vddi ql15 sky130_fd_sc_hd__inv_1
+
+.include ../cells/makeram.spice
+.include ../cells/ctrl.spice
+.include ../cells/core.spice
+.include ../cells/decoder.spice
+.include ../cells/dummyrow.spice
+.include ../cells/column.spice

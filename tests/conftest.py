@@ -1,0 +1,7 @@
+"""Test set-up: the measurement code in tools/ is imported by name."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))

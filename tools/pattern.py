@@ -1,0 +1,165 @@
+"""The input sequences of the macro-level benches, and the words each read must return.
+
+One definition serves twice: `python3 tools/pattern.py` writes the benches' stimulus files
+(benches/stim/NAME.spice, generated, committed with this generator), and the measurement
+scripts (tools/bits.py, tools/access.py) take the expected words and times from here.
+
+Timing (the architecture's pins and cycle): 100 MHz, CLK high for the first half; rising
+edge k at T0 + k * PERIOD (50% point of the source). Every input of cycle k changes
+0.3 ns after edge k - 1 and holds until 0.3 ns after edge k (DR-2), with 100 ps edges.
+D on a read cycle is the complement of the addressed word. Two reset cycles come first:
+RST_N is low at edge 0 and rises 0.3 ns after it, so the controller is ready from edge 2.
+A stopped clock (standby, retention) is a cycle of kind "stop" that holds CLK low.
+"""
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+PERIOD = 10e-9
+T0 = 10e-9             # first rising edge (50%)
+EDGE = 100e-12         # rise and fall time of every source
+SETTLE = 0.3e-9        # inputs change this long after the previous rising edge
+BITS, WORDS = 16, 16
+CHECKER = [0xAAAA if word % 2 == 0 else 0x5555 for word in range(WORDS)]
+INPUTS = ["clk", "rst_n", "en", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
+
+
+@dataclass
+class Cycle:
+    kind: str              # "write", "read", "idle", "reset" or "stop"
+    addr: int = 0
+    data: int = 0
+    length: float = PERIOD  # a stop may last longer than one period
+
+
+def _reset():
+    return [Cycle("reset"), Cycle("reset")]
+
+
+def macro():
+    """Checkerboard to words 0-15; even words then odd: read, write the inverse; read all 16."""
+    cycles = _reset() + [Cycle("write", w, CHECKER[w]) for w in range(WORDS)]
+    for word in list(range(0, WORDS, 2)) + list(range(1, WORDS, 2)):
+        cycles += [Cycle("read", word), Cycle("write", word, CHECKER[word] ^ 0xFFFF)]
+    return cycles + [Cycle("read", w) for w in range(WORDS)]
+
+
+def access():
+    """0x5555 and 0xAAAA in two words, read in turn, so that every Q rises and falls."""
+    return _reset() + [Cycle("write", 0, 0x5555), Cycle("write", 15, 0xAAAA),
+                       Cycle("read", 0), Cycle("read", 15), Cycle("read", 0), Cycle("idle")]
+
+
+def standby():
+    """All zeros, clock stopped low; all ones, clock stopped low. EN is low while stopped."""
+    stop = Cycle("stop", length=12 * PERIOD)
+    return (_reset() + [Cycle("write", w, 0x0000) for w in range(WORDS)] + [stop]
+            + [Cycle("write", w, 0xFFFF) for w in range(WORDS)] + [stop])
+
+
+def retention():
+    """Checkerboard, clock stopped for the array-supply dip, then all 16 words read."""
+    return (_reset() + [Cycle("write", w, CHECKER[w]) for w in range(WORDS)]
+            + [Cycle("stop", length=30 * PERIOD)] + [Cycle("read", w) for w in range(WORDS)])
+
+
+SEQUENCES = {"macro": macro, "access": access, "standby": standby, "retention": retention}
+
+# The array-supply dip of the retention bench: it starts this long into the stop and lasts
+# 200 ns at vret, with 20 ns ramps, leaving 40 ns before the clock restarts.
+DIP_START, DIP_RAMP, DIP_HOLD = 20e-9, 20e-9, 200e-9
+
+
+def starts(cycles):
+    """The time of each cycle's rising edge (for a stop: when the edge would have been)."""
+    times, now = [], T0
+    for cycle in cycles:
+        times.append(now)
+        now += cycle.length
+    return times, now
+
+
+def reads(cycles):
+    """[(cycle index, edge time, expected word)] for every read, from the writes before it."""
+    memory, found = {}, []
+    for index, (cycle, edge) in enumerate(zip(cycles, starts(cycles)[0])):
+        if cycle.kind == "write":
+            memory[cycle.addr] = cycle.data
+        elif cycle.kind == "read":
+            if cycle.addr not in memory:
+                raise ValueError(f"cycle {index} reads word {cycle.addr}, which nothing wrote")
+            found.append((index, edge, memory[cycle.addr]))
+    return found
+
+
+def levels(cycles):
+    """{input: [(time, level 0/1)]}: each input's value from each change on."""
+    times, end = starts(cycles)
+    memory, out = {}, {name: [(0.0, 0)] for name in INPUTS}
+    out["rst_n"] = [(0.0, 0)]
+    for index, (cycle, edge) in enumerate(zip(cycles, times)):
+        change = (times[index - 1] if index else 0.0) + SETTLE
+        if cycle.kind == "write":
+            memory[cycle.addr] = cycle.data
+        word = memory.get(cycle.addr, 0) ^ 0xFFFF if cycle.kind == "read" else cycle.data
+        values = {"en": int(cycle.kind in ("write", "read")), "we": int(cycle.kind == "write"),
+                  "rst_n": int(cycle.kind != "reset" or index > 0)}
+        values |= {f"a{i}": cycle.addr >> i & 1 for i in range(4)}
+        values |= {f"d{i}": word >> i & 1 for i in range(BITS)}
+        for name, value in values.items():
+            if out[name][-1][1] != value:
+                out[name].append((change, value))
+        clock = out["clk"]
+        if cycle.kind != "stop":
+            clock += [(edge - EDGE / 2, 0), (edge + EDGE / 2, 1), (edge + PERIOD / 2 - EDGE / 2, 1),
+                      (edge + PERIOD / 2 + EDGE / 2, 0)]
+    return out, end
+
+
+def pwl(points, edge=EDGE):
+    """PWL pairs for a list of (time, level) steps; levels scale with {vdd}."""
+    words, last = ["0", "0"], 0
+    for time, level in points[1:]:
+        if level == last:
+            continue
+        words += [f"{time:.4e}", "0" if not last else "{vdd}", f"{time + edge:.4e}", "0" if not level else "{vdd}"]
+        last = level
+    return " ".join(words)
+
+
+def clock_pwl(points):
+    words = ["0", "0"] + [f"{time:.4e} {'{vdd}' if level else '0'}" for time, level in points[1:]]
+    return " ".join(words)
+
+
+def stimulus(name):
+    cycles = SEQUENCES[name]()
+    steps, end = levels(cycles)
+    lines = [f"* Stimulus of the {name} bench: GENERATED by tools/pattern.py from its sequence; do not edit.",
+             f"* {len(cycles)} cycles, {len(reads(cycles))} reads; the sources feed kit buffers in the deck.",
+             f".param t_end={end + PERIOD / 2:.4e}"]
+    times = starts(cycles)[0]
+    stops = [(times[i], times[i] + c.length) for i, c in enumerate(cycles) if c.kind == "stop"]
+    for number, (start, stop) in enumerate(stops, start=1):
+        lines.append(f".param t_stop{number}={start:.4e} t_stop{number}_end={stop:.4e}")
+    if name == "retention":
+        dip = stops[0][0] + DIP_START
+        marks = (dip, dip + DIP_RAMP, dip + DIP_RAMP + DIP_HOLD, dip + 2 * DIP_RAMP + DIP_HOLD)
+        lines.append(".param " + " ".join(f"t_dip{n}={when:.4e}" for n, when in enumerate(marks, start=1)))
+    for signal in INPUTS:
+        text = clock_pwl(steps[signal]) if signal == "clk" else pwl(steps[signal])
+        lines.append(f"Vs_{signal} s_{signal} 0 pwl({text})")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    folder = Path(argv[0]) if argv else Path(__file__).resolve().parent.parent / "benches" / "stim"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in SEQUENCES:
+        (folder / f"{name}.spice").write_text(stimulus(name))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
