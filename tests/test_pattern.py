@@ -34,15 +34,50 @@ def test_read_data_is_the_complement():
         assert edge == times[index]
 
 
-def test_inputs_change_after_the_edge():
+def _level(steps, name, when):
+    return [v for t, v in steps[name] if t <= when][-1]
+
+
+def test_inputs_valid_from_setup_to_hold():
+    # Every input of a clocked cycle holds its value from SETUP before the edge to SETTLE after.
+    for sequence in pattern.SEQUENCES:
+        cycles = pattern.SEQUENCES[sequence]()
+        steps, _ = pattern.levels(cycles)
+        times = pattern.starts(cycles)[0]
+        for cycle, edge in zip(cycles, times):
+            if cycle.kind == "stop":
+                continue
+            for name, changes in steps.items():
+                if name == "clk":
+                    continue
+                inside = [t for t, _ in changes if edge - pattern.SETUP < t < edge + pattern.SETTLE - 1e-15]
+                assert not inside, (sequence, name, edge, inside)
+            assert _level(steps, "en", edge) == int(cycle.kind in ("read", "write"))
+            assert _level(steps, "we", edge) == int(cycle.kind == "write")
+            assert sum(_level(steps, f"a{i}", edge) << i for i in range(4)) == cycle.addr
+
+
+def test_inputs_carry_junk_before_setup():
+    # Between two clocked edges each input first takes the complement of its next value.
     cycles = pattern.macro()
-    times = pattern.starts(cycles)[0]
     steps, _ = pattern.levels(cycles)
-    for name, changes in steps.items():
-        if name == "clk":
-            continue
-        for when, _ in changes[1:]:
-            assert any(abs(when - (edge + pattern.SETTLE)) < 1e-15 for edge in times), (name, when)
+    times = pattern.starts(cycles)[0]
+    for index in range(1, len(cycles)):
+        middle = (times[index - 1] + pattern.SETTLE + times[index] - pattern.SETUP) / 2
+        for name in ["en", "we", "a0", "a3", "d0", "d15"]:
+            assert _level(steps, name, middle) == 1 - _level(steps, name, times[index]), (index, name)
+
+
+def test_enable_low_through_a_stopped_clock():
+    cycles = pattern.standby()
+    steps, _ = pattern.levels(cycles)
+    times = pattern.starts(cycles)[0]
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "stop":
+            start, stop = times[index] + pattern.SETTLE, times[index] + cycle.length - pattern.PERIOD + pattern.SETTLE
+            assert all(v == 0 for t, v in steps["en"] if start <= t < stop)
+            assert _level(steps, "en", start) == 0
+            assert not [t for t, _ in steps["clk"] if times[index] + pattern.PERIOD / 2 < t < times[index] + cycle.length - pattern.EDGE]
 
 
 def test_committed_stimulus_is_generated():

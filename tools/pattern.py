@@ -5,8 +5,9 @@ One definition serves twice: `python3 tools/pattern.py` writes the benches' stim
 scripts (tools/bits.py, tools/access.py) take the expected words and times from here.
 
 Timing (the architecture's pins and cycle): 100 MHz, CLK high for the first half; rising
-edge k at T0 + k * PERIOD (50% point of the source). Every input of cycle k changes
-0.3 ns after edge k - 1 and holds until 0.3 ns after edge k (DR-2), with 100 ps edges.
+edge k at T0 + k * PERIOD (50% point of the source). The inputs of cycle k are valid from
+SETUP (1.5 ns) before edge k until SETTLE (0.3 ns) after it, and carry junk (the complement)
+from 0.3 ns after edge k - 1 until then (DR-2; second review, case 2), with 100 ps edges.
 D on a read cycle is the complement of the addressed word. Two reset cycles come first:
 RST_N is low at edge 0 and rises 0.3 ns after it, so the controller is ready from edge 2.
 A stopped clock (standby, retention) is a cycle of kind "stop" that holds CLK low.
@@ -19,7 +20,8 @@ from pathlib import Path
 PERIOD = 10e-9
 T0 = 10e-9             # first rising edge (50%)
 EDGE = 100e-12         # rise and fall time of every source
-SETTLE = 0.3e-9        # inputs change this long after the previous rising edge
+SETTLE = 0.3e-9        # inputs are held this long after a rising edge (hold)
+SETUP = 1.5e-9         # and valid from this long before it (setup): the datasheet's figures
 BITS, WORDS = 16, 16
 CHECKER = [0xAAAA if word % 2 == 0 else 0x5555 for word in range(WORDS)]
 INPUTS = ["clk", "rst_n", "en", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
@@ -94,26 +96,44 @@ def reads(cycles):
 
 
 def levels(cycles):
-    """{input: [(time, level 0/1)]}: each input's value from each change on."""
+    """{input: [(time, level 0/1)]}: each input's value from each change on.
+
+    A clocked cycle's inputs are valid from SETUP before its edge until SETTLE after it. Where
+    the cycle before was clocked too, the inputs carry junk in between (every bit the
+    complement of what it is about to be), so that a latch or predecoder that is still
+    transparent, or a path that needs more than SETUP, shows. After a stop the next cycle's
+    values arrive one period before its edge, as after a running clock. RST_N is asynchronous
+    and carries no junk.
+    """
     times, end = starts(cycles)
     memory, out = {}, {name: [(0.0, 0)] for name in INPUTS}
-    out["rst_n"] = [(0.0, 0)]
+
+    def put(name, when, value):
+        if out[name][-1][1] != value:
+            out[name].append((when, value))
+
     for index, (cycle, edge) in enumerate(zip(cycles, times)):
-        change = (times[index - 1] if index else 0.0) + SETTLE
         if cycle.kind == "write":
             memory[cycle.addr] = cycle.data
         word = memory.get(cycle.addr, 0) ^ 0xFFFF if cycle.kind == "read" else cycle.data
-        values = {"en": int(cycle.kind in ("write", "read")), "we": int(cycle.kind == "write"),
-                  "rst_n": int(cycle.kind != "reset" or index > 0)}
+        values = {"en": int(cycle.kind in ("write", "read")), "we": int(cycle.kind == "write")}
         values |= {f"a{i}": cycle.addr >> i & 1 for i in range(4)}
         values |= {f"d{i}": word >> i & 1 for i in range(BITS)}
+        clocked_before = index > 0 and cycles[index - 1].kind != "stop"
+        if cycle.kind == "stop":
+            change = times[index - 1] + SETTLE if index else 0.0
+        else:
+            change = edge - PERIOD + SETTLE if index else 0.0
+        put("rst_n", change, int(cycle.kind != "reset" or index > 0))
         for name, value in values.items():
-            if out[name][-1][1] != value:
-                out[name].append((change, value))
-        clock = out["clk"]
+            if cycle.kind != "stop" and clocked_before:
+                put(name, change, 1 - value)
+                put(name, edge - SETUP, value)
+            else:
+                put(name, change, value)
         if cycle.kind != "stop":
-            clock += [(edge - EDGE / 2, 0), (edge + EDGE / 2, 1), (edge + PERIOD / 2 - EDGE / 2, 1),
-                      (edge + PERIOD / 2 + EDGE / 2, 0)]
+            out["clk"] += [(edge - EDGE / 2, 0), (edge + EDGE / 2, 1), (edge + PERIOD / 2 - EDGE / 2, 1),
+                           (edge + PERIOD / 2 + EDGE / 2, 0)]
     return out, end
 
 

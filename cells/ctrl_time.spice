@@ -1,0 +1,108 @@
+* ctrl_time: the timed part of the makeram access controller, as the kit's
+* standard cells (sky130_fd_sc_hd) at transistor level. The same instances
+* (names, cells, connections) as ctrl/ctrl_time.sv; tests/test_ctrl_time.py
+* holds the two equal. The kit's subcircuits are supplied by the sign-off tool
+* (libs.ref/sky130_fd_sc_hd/spice; pin order: inputs, VGND VNB VPB VPWR, output).
+*
+* Ports:
+*   CLK        clock from the macro pin
+*   RD_REQ     read request (ctrl_seq), settled while CLK is low
+*   WR_REQ     write request (ctrl_seq), settled while CLK is low
+*   A3..A0     address pins     -> AL3..AL0 (latched, to the predecoders)
+*   D0..D15    write data pins  -> DL0..DL15 (latched, to the write drivers)
+*   ROWS_LOW   high when the core's dummy row has its word lines low
+*   RWLEN      read word-line enable, high for CLK's high phase of a read
+*   WWLEN      write word-line enable, high for CLK's high phase of a write
+*   FBEN       feedback-cut enable, high for CLK's high phase of a write
+*   WDEN       write-driver enable, high from the write's rising edge until
+*              ROWS_LOW is high after the falling edge
+*   SAE        output-latch enable, high for CLK's high phase of a read; it
+*              falls on the undelayed clock fall (clock gate, then buffer)
+*   PRE_B      RBL precharge, active low: low only while CLK is low,
+*              ROWS_LOW is high and WDEN is low
+*   WPRE_B     WBL precharge, active low, same condition as PRE_B
+*   VDD VSS    periphery supply and ground
+* Data polarity: AL = A, DL = D (non-inverting latches); strobes active high,
+* precharges active low.
+*
+* Internal nets that benches probe (fixed names):
+*   lopen      input latches transparent (CLK low and PRE_B low)
+*   gclk_rd    gated read clock, gclk_wr gated write clock
+*   wden_q     the WDEN latch before its buffer
+*   pre_on     precharge request (CLK low, ROWS_LOW high, WDEN low)
+*
+* Loads (estimates, until the core is drawn): RWLEN, WWLEN, FBEN each 17 row
+* gates (about 3 fF each) and 50 um of wire, about 60 fF; SAE, PRE_B, WPRE_B,
+* WDEN each 16 columns (a few fF of gate) and 50 um, about 80 fF; AL a
+* predecoder input, DL one write driver, each under 20 fF.
+.subckt ctrl_time CLK RD_REQ WR_REQ A3 A2 A1 A0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
++ D15 ROWS_LOW AL3 AL2 AL1 AL0 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ RWLEN WWLEN FBEN WDEN SAE PRE_B WPRE_B VDD VSS
+
+* Clock gates: GATE latched while CLK is low. Read: dlclkp_2, as it drives
+* two buf_8 inputs (14 fF) on the access path (a dlclkp_1 there cost 65 ps at
+* ss). Write: dlclkp_1 for two buf_4 and the WDEN latch's GATE (7 fF).
+Xu_cg_rd CLK RD_REQ VSS VSS VDD VDD gclk_rd sky130_fd_sc_hd__dlclkp_2
+Xu_cg_wr CLK WR_REQ VSS VSS VDD VDD gclk_wr sky130_fd_sc_hd__dlclkp_1
+
+* Read strobes: buf_8 each for about 60 fF (RWLEN) and 80 fF (SAE): the
+* access path, clock pin to RWLEN about 0.53 ns at ss. SAE on the undelayed
+* gated clock, one buffer from the clock gate, so it falls with RWLEN (RWLEN
+* 5 to 10 ps first, its load being lighter; a buf_12 on SAE did not change
+* that and cost 10 to 20 ps of access). SAE is low before RWL falls at the
+* rows by the row drivers' delay, and before precharge by ROWS_LOW.
+Xu_buf_rwlen gclk_rd VSS VSS VDD VDD RWLEN sky130_fd_sc_hd__buf_8
+Xu_buf_sae gclk_rd VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
+
+* Write strobes: buf_4 each for about 60 fF (the write has the whole high
+* phase, so no faster edge is needed).
+Xu_buf_wwlen gclk_wr VSS VSS VDD VDD WWLEN sky130_fd_sc_hd__buf_4
+Xu_buf_fben gclk_wr VSS VSS VDD VDD FBEN sky130_fd_sc_hd__buf_4
+
+* WDEN: latch set while the write clock is high (D tied to VDD), reset while
+* CLK is low and ROWS_LOW is high (nand2b: Y = !(!A_N & B)); smallest cells,
+* as they drive one input each; buf_4 for 80 fF.
+Xu_wden_rst CLK ROWS_LOW VSS VSS VDD VDD wden_rst_b sky130_fd_sc_hd__nand2b_1
+Xu_lat_wden VDD gclk_wr wden_rst_b VSS VSS VDD VDD wden_q sky130_fd_sc_hd__dlrtp_1
+Xu_buf_wden wden_q VSS VSS VDD VDD WDEN sky130_fd_sc_hd__buf_4
+
+* Precharge: pre_on = !CLK & !WDEN & ROWS_LOW (nor3b: Y = !(A | B | !C_N)),
+* one NMOS pulls it low as CLK rises, so the precharge turns off two gates
+* after CLK, ahead of every strobe (the strobes pass four). inv_8 each for
+* about 80 fF: with inv_4, PRE_B rose only 37 ps before RWLEN at ff. nor3b_4,
+* as its three-high PMOS stack lifts the two inv_8 inputs (35 fF); a nor3b_1
+* took 0.7 ns at tt to lift two inv_4.
+Xu_pre_on CLK WDEN ROWS_LOW VSS VSS VDD VDD pre_on sky130_fd_sc_hd__nor3b_4
+Xu_drv_pre pre_on VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_8
+Xu_drv_wpre pre_on VSS VSS VDD VDD WPRE_B sky130_fd_sc_hd__inv_8
+
+* Latch enable: lopen = !CLK & !PRE_B; nor2_4 for 20 latch gates (1.75 fF
+* each) and their wire, about 45 fF, through its two-high PMOS stack (a nor2_2
+* was still at half the supply 2 ns after the fall at tt); it closes the
+* latches directly on CLK rising.
+Xu_lopen CLK PRE_B VSS VSS VDD VDD lopen sky130_fd_sc_hd__nor2_4
+
+* Address and data latches (dlxtp_1: transparent while GATE is high); the
+* smallest latch, as each output drives one predecoder input or one write
+* driver (under 20 fF).
+Xu_lat_a3 A3 lopen VSS VSS VDD VDD AL3 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_a2 A2 lopen VSS VSS VDD VDD AL2 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_a1 A1 lopen VSS VSS VDD VDD AL1 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_a0 A0 lopen VSS VSS VDD VDD AL0 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d0 D0 lopen VSS VSS VDD VDD DL0 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d1 D1 lopen VSS VSS VDD VDD DL1 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d2 D2 lopen VSS VSS VDD VDD DL2 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d3 D3 lopen VSS VSS VDD VDD DL3 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d4 D4 lopen VSS VSS VDD VDD DL4 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d5 D5 lopen VSS VSS VDD VDD DL5 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d6 D6 lopen VSS VSS VDD VDD DL6 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d7 D7 lopen VSS VSS VDD VDD DL7 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d8 D8 lopen VSS VSS VDD VDD DL8 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d9 D9 lopen VSS VSS VDD VDD DL9 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d10 D10 lopen VSS VSS VDD VDD DL10 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d11 D11 lopen VSS VSS VDD VDD DL11 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d12 D12 lopen VSS VSS VDD VDD DL12 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d13 D13 lopen VSS VSS VDD VDD DL13 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d14 D14 lopen VSS VSS VDD VDD DL14 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d15 D15 lopen VSS VSS VDD VDD DL15 sky130_fd_sc_hd__dlxtp_1
+.ends ctrl_time

@@ -1,0 +1,50 @@
+* decoder: the row decoder of the 16-word array.
+*
+* Ports: AL3 AL2 AL1 AL0 RWLEN WWLEN FBEN WWL0..WWL15 RWL0..RWL15 FB0..FB15 ROWS_LOW VDD VSS
+*   AL3..AL0  latched row address, active high; stable from the clock's low phase through its high
+*             phase (the controller reopens its latches only after ROWS_LOW)
+*   RWLEN     read strobe; WWLEN, FBEN write strobes (high for the clock's high phase)
+*   WWLi      row i write word line, high while AL = i and WWLEN high
+*   RWLi      row i read word line, high while AL = i and RWLEN high
+*   FBi       row i feedback line, LOW while AL = i and FBEN high; high otherwise (hold)
+*   ROWS_LOW  from the dummy row: high once the far-end word lines are low and FB is high again
+* Two predec (AL3 AL2 gives the high pair PH0..PH3, AL1 AL0 the low pair PL0..PL3) and 16 rowdrv:
+* row i = 4*hi + lo takes PA = PH(hi), PB = PL(lo). The dummyrow shares the strobes.
+* The word lines carry no wire load here: each column carries its share (0.5 fF per line per
+* column). The predecode lines' wire is estimated below; the strobes' wire is in core.spice.
+* Internal nodes: ph0..ph3, pl0..pl3; rows xr0..xr15; dummy row xdum (v(xdec.xdum.wwl) etc.).
+.subckt decoder AL3 AL2 AL1 AL0 RWLEN WWLEN FBEN
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
++ ROWS_LOW VDD VSS
+XPH AL3 AL2 ph0 ph1 ph2 ph3 VDD VSS predec
+XPL AL1 AL0 pl0 pl1 pl2 pl3 VDD VSS predec
+XR0 ph0 pl0 RWLEN WWLEN FBEN WWL0 RWL0 FB0 VDD VSS rowdrv
+XR1 ph0 pl1 RWLEN WWLEN FBEN WWL1 RWL1 FB1 VDD VSS rowdrv
+XR2 ph0 pl2 RWLEN WWLEN FBEN WWL2 RWL2 FB2 VDD VSS rowdrv
+XR3 ph0 pl3 RWLEN WWLEN FBEN WWL3 RWL3 FB3 VDD VSS rowdrv
+XR4 ph1 pl0 RWLEN WWLEN FBEN WWL4 RWL4 FB4 VDD VSS rowdrv
+XR5 ph1 pl1 RWLEN WWLEN FBEN WWL5 RWL5 FB5 VDD VSS rowdrv
+XR6 ph1 pl2 RWLEN WWLEN FBEN WWL6 RWL6 FB6 VDD VSS rowdrv
+XR7 ph1 pl3 RWLEN WWLEN FBEN WWL7 RWL7 FB7 VDD VSS rowdrv
+XR8 ph2 pl0 RWLEN WWLEN FBEN WWL8 RWL8 FB8 VDD VSS rowdrv
+XR9 ph2 pl1 RWLEN WWLEN FBEN WWL9 RWL9 FB9 VDD VSS rowdrv
+XR10 ph2 pl2 RWLEN WWLEN FBEN WWL10 RWL10 FB10 VDD VSS rowdrv
+XR11 ph2 pl3 RWLEN WWLEN FBEN WWL11 RWL11 FB11 VDD VSS rowdrv
+XR12 ph3 pl0 RWLEN WWLEN FBEN WWL12 RWL12 FB12 VDD VSS rowdrv
+XR13 ph3 pl1 RWLEN WWLEN FBEN WWL13 RWL13 FB13 VDD VSS rowdrv
+XR14 ph3 pl2 RWLEN WWLEN FBEN WWL14 RWL14 FB14 VDD VSS rowdrv
+XR15 ph3 pl3 RWLEN WWLEN FBEN WWL15 RWL15 FB15 VDD VSS rowdrv
+XDUM RWLEN WWLEN ROWS_LOW VDD VSS dummyrow
+* estimated predecode wire, up the decoder past 16 row drivers (about 60 um of metal, 0.17 fF/um);
+* goes away when drawn. The strobes' own wire up the decoder is estimated in core.spice.
+CPH0 ph0 VSS 10f
+CPH1 ph1 VSS 10f
+CPH2 ph2 VSS 10f
+CPH3 ph3 VSS 10f
+CPL0 pl0 VSS 10f
+CPL1 pl1 VSS 10f
+CPL2 pl2 VSS 10f
+CPL3 pl3 VSS 10f
+.ends decoder
