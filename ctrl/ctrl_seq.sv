@@ -15,7 +15,11 @@
 // strobe, because the clock gates in ctrl_time closed on the same edge.
 // EN and WE change 0.3 ns after a rising edge; RD_REQ and WR_REQ follow them
 // combinationally and are held in the clock gates' latches at the next edge.
-`timescale 1ns / 1ps
+// Precision 1 ns: ngspice's Icarus shim counts time in ticks of the simulation's precision
+// and reports an error whenever the analog solver steps back by more than one tick after
+// Icarus has advanced (a rejected step); with 1 ps ticks that happened at sf. The logic here
+// has no delays of its own, so nothing is lost.
+`timescale 1ns / 1ns
 
 module ctrl_seq (
     input  logic CLK,

@@ -10,7 +10,11 @@
 // In cells/ctrl.spice the d_cosim instance lists its inputs as
 // [CLK EN WE RST_N] and its outputs as [RD_REQ WR_REQ] (see the bit order
 // there).
-`timescale 1ns / 1ps
+// Precision 1 ns: ngspice's Icarus shim counts time in ticks of the simulation's precision
+// and reports an error whenever the analog solver steps back by more than one tick after
+// Icarus has advanced (a rejected step); with 1 ps ticks that happened at sf. The logic here
+// has no delays of its own, so nothing is lost.
+`timescale 1ns / 1ns
 
 module ctrl_seq_cosim (
     input  wire [3:0] seq_in,
