@@ -37,14 +37,17 @@ output latch inverts, Q=1. Inputs are valid from 1.5 ns before the rising edge (
 Every figure below is from ngspice on the **schematic** (hand-written netlists with junction
 areas and estimated wire loads; nothing is drawn or extracted yet), made by
 `signoff sim signoff/makeram.toml BENCH --corner C` with the row's conditions and the default
-draw of mismatch samples, which is what `signoff run` in CI runs. The corners are the locked
-limits file's: tt 1.8 V 27 C; ss and sf 1.6 V -40 C; ff and fs 1.95 V 85 C (a row may set vdd
-and temp). Sigma rows are over 30 mismatch samples.
+draw of mismatch samples. The CI run of `.ci/run` (`signoff run signoff/makeram.toml`, SIGNOFF
+OPEN, its spec group 1114 s on 8 cores) printed the same figures, with one difference in what
+it ran: it judges function_corners, like function_tt, at tt alone for this first whole macro
+(its note), so the macro bench at ss, ff, sf and fs is from `signoff sim` only. The corners are
+the locked limits file's: tt 1.8 V 27 C; ss and sf 1.6 V -40 C; ff and fs 1.95 V 85 C (a row
+may set vdd and temp). Sigma rows are over 30 mismatch samples.
 
 | row | limit | condition | figure | status |
 |---|---|---|---|---|
 | function_tt | bits_ok 512 | tt | 512 | met |
-| function_corners | bits_ok 512 | ss, ff, sf, fs | 512, 512, 512, 512 | met |
+| function_corners | bits_ok 512 | tt in CI; ss, ff, sf, fs by `signoff sim` | 512; 512, 512, 512, 512 | met |
 | read_access | at most 4.0 ns | ss -40 C, ss 85 C | 1.316, 1.312 ns | met |
 | read_access_stretch | at most 2.5 ns | ss -40 C, ss 85 C | 1.316, 1.312 ns | met |
 | write_pulse ss -40 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V -40 C | mean 0.749, sigma 0.150: 1.350 ns | met |

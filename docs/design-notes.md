@@ -129,7 +129,8 @@ otherwise. Attempts at a missed limit are recorded under "Attempts at missed lim
 
 From ngspice on the schematic, one `signoff sim signoff/makeram.toml BENCH --corner C` run a
 bench and condition, with the conditions and the mismatch draw (30 samples) that `signoff run`
-uses; the same table with its limits is in README.md.
+uses; the same table with its limits is in README.md. The CI run on a clean clone (SIGNOFF
+OPEN) printed the same figures; it runs the macro bench at tt alone for now.
 
 - macro: bits_ok 512 at tt, ss, ff, sf and fs; p_macro_uw 207.5 (tt), 158.2 (ss), 265.4 (ff),
   154.1 (sf), 266.9 (fs).
