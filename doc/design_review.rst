@@ -4,7 +4,7 @@ Second review of the plan
 The cases of a second review of makeram's plan (architecture and specification), found by
 reading them, with no simulation, and what the project did about each. Each case below held
 for the plan. The findings of the plan's first design review, DR-1 to DR-9, are in
-``docs/review.md``. Figures are from ngspice on the schematic (nothing is drawn yet), from
+``doc/review.md``. Figures are from ngspice on the schematic (nothing is drawn yet), from
 ``signoff sim`` runs with the conditions and mismatch draw that ``signoff run`` uses.
 
 Case 1: a one is never written with mismatch at the slow-NMOS, fast-PMOS corner, cold
@@ -18,7 +18,7 @@ fast PMOS in I2 (higher trip) the margin is smaller, and no row held it.
   mean row, a sigma row and the goal mean minus 4 sigma of at least 100 mV. The locked rows
   are kept.
 - Corner: in this kit the process named sf is fast NMOS and slow PMOS, and fs is slow NMOS
-  and fast PMOS (``benches/drive.sp`` at 1.6 V, -40 C; ``docs/design-notes.md``). The rows
+  and fast PMOS (``benches/drive.sp`` at 1.6 V, -40 C; ``doc/design-notes.md``). The rows
   therefore run at sf 1.6 V -40 C, the corner the plan named, and at fs 1.6 V -40 C, the
   condition of the case.
 - Result: met. sf: mean 499.7 mV, sigma 15.8, mean - 4 sigma 436.5 mV. fs at 1.6 V, -40 C:
