@@ -1,27 +1,55 @@
-# makeram: builds what the benches need, and runs the main job and the tests.
-#   make        build/ctrl_seq.vvp: ctrl_seq for ngspice's d_cosim (Icarus, ivlng)
-#   make macro  the main job: the macro bench at tt (prints bits_ok and p_macro_uw)
-#   make test   the project's tests (pytest)
-#   make clean  removes what make built
+# makeram build
+#   make            the controller for d_cosim and the drawn column's layout
+#   make macro      the macro bench at tt (prints bits_ok and p_macro_uw)
+#   make test       the project's tests (pytest)
+#   make column_sch regenerate cells/column_sch.spice from the drawn column's extraction
+#   make png        the column's layout as doc/column.png
+#   make clean      remove what make built
 
 IVERILOG ?= iverilog
+MAGIC    ?= magic
+PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+SIGNOFF  ?= signoff
 BUILD    := build
 
 CTRL_SEQ_SRC := ctrl/ctrl_seq.sv ctrl/ctrl_seq_cosim.sv
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+COLUMN_GDS := $(BUILD)/layout/column.gds
 
-PYTHON   ?= python3
-SIGNOFF  ?= signoff
+.PHONY: all clean macro test stimulus layout column_sch png
 
-.PHONY: all clean macro test stimulus
-
-all: $(BUILD)/ctrl_seq.vvp
+all: $(BUILD)/ctrl_seq.vvp layout
 
 # One input vector and one output vector: the wrapper is the root module.
 $(BUILD)/ctrl_seq.vvp: $(CTRL_SEQ_SRC)
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s ctrl_seq_cosim -o $@ $(CTRL_SEQ_SRC)
 
-# The benches' stimulus files are generated from tools/pattern.py and committed.
+# Draw the column with Magic's device generators
+layout: $(COLUMN_GDS)
+
+$(COLUMN_GDS): layout/column.tcl
+	@mkdir -p $(BUILD)/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+# Extract the drawn column, then write the schematic column with its wire loads
+$(BUILD)/extracted/column.spice: $(COLUMN_GDS) cells/column.spice
+	$(SIGNOFF) extract signoff/column.toml column
+
+$(BUILD)/column_sch.spice: tools/column_sch.py cells/column.spice $(BUILD)/extracted/column.spice
+	$(PYTHON) tools/column_sch.py cells/column.spice $(BUILD)/extracted/column.spice > $@.tmp
+	mv $@.tmp $@
+
+column_sch: $(BUILD)/column_sch.spice
+	cp $< cells/column_sch.spice
+
+png: $(COLUMN_GDS)
+	$(KLAYOUT_PYTHON) tools/layout_png.py $(COLUMN_GDS) doc/column.png
+
+# The testbenches' stimulus files are generated from tools/pattern.py and committed.
 stimulus:
 	$(PYTHON) tools/pattern.py
 
@@ -32,4 +60,4 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -f $(BUILD)/ctrl_seq.vvp
+	rm -rf $(BUILD)/ctrl_seq.vvp $(BUILD)/layout $(BUILD)/extracted $(BUILD)/column_sch.spice

@@ -59,3 +59,4 @@ Xl_q15 q15 0 0 vddi vddi ql15 sky130_fd_sc_hd__inv_1
 .include ../cells/decoder.spice
 .include ../cells/dummyrow.spice
 .include ../cells/column.spice
+.include ../cells/column_sch.spice

@@ -1,17 +1,6 @@
-* core: the array and its periphery: the row decoder and 16 columns (16 words x 16 bits).
-*
-* Ports: AL3..AL0 (latched address), DL0..DL15 (latched data), the strobes RWLEN WWLEN FBEN
-* (to the row drivers), WDEN WPRE_B PRE_B SAE (to every column), ROWS_LOW (from the dummy
-* row, to the controller), Q0..Q15 (outputs), VDD (periphery), VDDA (array), VSS.
-*
-* Polarity, end to end: D=1, WBL high, Q=1, QB=0, read stack off, RBL stays high, SO low,
-* the output latch inverts, Q=1.
-*
-* Bit 0 sits next to the decoder and bit 15 at the far end of the word lines; the dummy row
-* (in the decoder) is loaded like a row and placed past bit 15, so ROWS_LOW rises no
-* earlier than any real word line falls. Each column carries its own share of the word-line
-* wire (see column.spice). The column-wide strobes run across the 16 columns (16 pitches of
-* 3.0 um, 48 um of metal at about 0.2 fF/um): their wire is estimated here.
+* Core: decoder and 16 columns
+* Bit 15, at the far end of the word lines, is the drawn column; bits 0 to 14 are its
+* schematic with the drawn wire loads (column_sch).
 .subckt core AL3 AL2 AL1 AL0
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + RWLEN WWLEN FBEN WDEN SAE PRE_B WPRE_B ROWS_LOW
@@ -27,63 +16,63 @@ XDEC AL3 AL2 AL1 AL0 RWLEN WWLEN FBEN
 XCOL0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL0 WDEN WPRE_B PRE_B SAE Q0 RBL0 WBL0 VDD VDDA VSS column
++ DL0 WDEN WPRE_B PRE_B SAE Q0 RBL0 WBL0 VDD VDDA VSS column_sch
 XCOL1 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL1 WDEN WPRE_B PRE_B SAE Q1 RBL1 WBL1 VDD VDDA VSS column
++ DL1 WDEN WPRE_B PRE_B SAE Q1 RBL1 WBL1 VDD VDDA VSS column_sch
 XCOL2 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL2 WDEN WPRE_B PRE_B SAE Q2 RBL2 WBL2 VDD VDDA VSS column
++ DL2 WDEN WPRE_B PRE_B SAE Q2 RBL2 WBL2 VDD VDDA VSS column_sch
 XCOL3 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL3 WDEN WPRE_B PRE_B SAE Q3 RBL3 WBL3 VDD VDDA VSS column
++ DL3 WDEN WPRE_B PRE_B SAE Q3 RBL3 WBL3 VDD VDDA VSS column_sch
 XCOL4 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL4 WDEN WPRE_B PRE_B SAE Q4 RBL4 WBL4 VDD VDDA VSS column
++ DL4 WDEN WPRE_B PRE_B SAE Q4 RBL4 WBL4 VDD VDDA VSS column_sch
 XCOL5 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL5 WDEN WPRE_B PRE_B SAE Q5 RBL5 WBL5 VDD VDDA VSS column
++ DL5 WDEN WPRE_B PRE_B SAE Q5 RBL5 WBL5 VDD VDDA VSS column_sch
 XCOL6 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL6 WDEN WPRE_B PRE_B SAE Q6 RBL6 WBL6 VDD VDDA VSS column
++ DL6 WDEN WPRE_B PRE_B SAE Q6 RBL6 WBL6 VDD VDDA VSS column_sch
 XCOL7 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL7 WDEN WPRE_B PRE_B SAE Q7 RBL7 WBL7 VDD VDDA VSS column
++ DL7 WDEN WPRE_B PRE_B SAE Q7 RBL7 WBL7 VDD VDDA VSS column_sch
 XCOL8 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL8 WDEN WPRE_B PRE_B SAE Q8 RBL8 WBL8 VDD VDDA VSS column
++ DL8 WDEN WPRE_B PRE_B SAE Q8 RBL8 WBL8 VDD VDDA VSS column_sch
 XCOL9 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL9 WDEN WPRE_B PRE_B SAE Q9 RBL9 WBL9 VDD VDDA VSS column
++ DL9 WDEN WPRE_B PRE_B SAE Q9 RBL9 WBL9 VDD VDDA VSS column_sch
 XCOL10 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL10 WDEN WPRE_B PRE_B SAE Q10 RBL10 WBL10 VDD VDDA VSS column
++ DL10 WDEN WPRE_B PRE_B SAE Q10 RBL10 WBL10 VDD VDDA VSS column_sch
 XCOL11 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL11 WDEN WPRE_B PRE_B SAE Q11 RBL11 WBL11 VDD VDDA VSS column
++ DL11 WDEN WPRE_B PRE_B SAE Q11 RBL11 WBL11 VDD VDDA VSS column_sch
 XCOL12 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL12 WDEN WPRE_B PRE_B SAE Q12 RBL12 WBL12 VDD VDDA VSS column
++ DL12 WDEN WPRE_B PRE_B SAE Q12 RBL12 WBL12 VDD VDDA VSS column_sch
 XCOL13 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL13 WDEN WPRE_B PRE_B SAE Q13 RBL13 WBL13 VDD VDDA VSS column
++ DL13 WDEN WPRE_B PRE_B SAE Q13 RBL13 WBL13 VDD VDDA VSS column_sch
 XCOL14 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL14 WDEN WPRE_B PRE_B SAE Q14 RBL14 WBL14 VDD VDDA VSS column
++ DL14 WDEN WPRE_B PRE_B SAE Q14 RBL14 WBL14 VDD VDDA VSS column_sch
 XCOL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15

@@ -1,20 +1,6 @@
-* ctrl: the makeram access controller, ctrl_seq through d_cosim and ctrl_time
-* as the kit's transistor netlists. The same top as ctrl/ctrl.sv.
-*
-* Ports:
-*   CLK EN WE A3..A0 D0..D15 RST_N   from the macro pins (EN, WE, A, D taken
-*                                    at the rising edge; RST_N active low)
-*   ROWS_LOW                         from the core's dummy row (high: rows low)
-*   AL3..AL0 DL0..DL15               latched address and data to the core
-*   RWLEN WWLEN FBEN WDEN SAE        strobes, active high
-*   PRE_B WPRE_B                     RBL and WBL precharge, active low
-*   VDD VSS                          periphery supply and ground
-* Data polarity: AL = A, DL = D.
-*
-* ctrl_seq carries only state that settles within the cycle (the request
-* flags, read by the clock gates while CLK is low), so the bridges' delays
-* below stay out of every timed path: clock to strobe, the end-of-cycle order
-* and the latches are the kit's transistors end to end (ctrl_time).
+* Access controller
+* ctrl_seq (d_cosim) carries only request flags that settle within the cycle, so the
+* bridges' delays stay out of every timed path; ctrl_time is kit cells at transistor level.
 * The compiled ctrl_seq ($ROOT/build/ctrl_seq.vvp) comes from `make`.
 .subckt ctrl CLK EN WE A3 A2 A1 A0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RST_N ROWS_LOW
 + AL3 AL2 AL1 AL0 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15

@@ -1,40 +1,6 @@
-* ctrl_time: the timed part of the makeram access controller, as the kit's
-* standard cells (sky130_fd_sc_hd) at transistor level. The same instances
-* (names, cells, connections) as ctrl/ctrl_time.sv; tests/test_ctrl_time.py
-* holds the two equal. The kit's subcircuits are supplied by the sign-off tool
-* (libs.ref/sky130_fd_sc_hd/spice; pin order: inputs, VGND VNB VPB VPWR, output).
-*
-* Ports:
-*   CLK        clock from the macro pin
-*   RD_REQ     read request (ctrl_seq), settled while CLK is low
-*   WR_REQ     write request (ctrl_seq), settled while CLK is low
-*   A3..A0     address pins     -> AL3..AL0 (latched, to the predecoders)
-*   D0..D15    write data pins  -> DL0..DL15 (latched, to the write drivers)
-*   ROWS_LOW   high when the core's dummy row has its word lines low
-*   RWLEN      read word-line enable, high for CLK's high phase of a read
-*   WWLEN      write word-line enable, high for CLK's high phase of a write
-*   FBEN       feedback-cut enable, high for CLK's high phase of a write
-*   WDEN       write-driver enable, high from the write's rising edge until
-*              ROWS_LOW is high after the falling edge
-*   SAE        output-latch enable, high for CLK's high phase of a read; it
-*              falls on the undelayed clock fall (clock gate, then buffer)
-*   PRE_B      RBL precharge, active low: low only while CLK is low,
-*              ROWS_LOW is high and WDEN is low
-*   WPRE_B     WBL precharge, active low, same condition as PRE_B
-*   VDD VSS    periphery supply and ground
-* Data polarity: AL = A, DL = D (non-inverting latches); strobes active high,
-* precharges active low.
-*
-* Internal nets that benches probe (fixed names):
-*   lopen      input latches transparent (CLK low and PRE_B low)
-*   gclk_rd    gated read clock, gclk_wr gated write clock
-*   wden_q     the WDEN latch before its buffer
-*   pre_on     precharge request (CLK low, ROWS_LOW high, WDEN low)
-*
-* Loads (estimates, until the core is drawn): RWLEN, WWLEN, FBEN each 17 row
-* gates (about 3 fF each) and 50 um of wire, about 60 fF; SAE, PRE_B, WPRE_B,
-* WDEN each 16 columns (a few fF of gate) and 50 um, about 80 fF; AL a
-* predecoder input, DL one write driver, each under 20 fF.
+* Controller timing in kit cells
+* The instances equal ctrl/ctrl_time.sv (tests/test_ctrl_time.py). Loads are estimated:
+* about 60 fF on each row enable and 80 fF on each column strobe.
 .subckt ctrl_time CLK RD_REQ WR_REQ A3 A2 A1 A0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + D15 ROWS_LOW AL3 AL2 AL1 AL0 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + RWLEN WWLEN FBEN WDEN SAE PRE_B WPRE_B VDD VSS

@@ -1,18 +1,4 @@
-* decoder: the row decoder of the 16-word array.
-*
-* Ports: AL3 AL2 AL1 AL0 RWLEN WWLEN FBEN WWL0..WWL15 RWL0..RWL15 FB0..FB15 ROWS_LOW VDD VSS
-*   AL3..AL0  latched row address, active high; stable from the clock's low phase through its high
-*             phase (the controller reopens its latches only after ROWS_LOW)
-*   RWLEN     read strobe; WWLEN, FBEN write strobes (high for the clock's high phase)
-*   WWLi      row i write word line, high while AL = i and WWLEN high
-*   RWLi      row i read word line, high while AL = i and RWLEN high
-*   FBi       row i feedback line, LOW while AL = i and FBEN high; high otherwise (hold)
-*   ROWS_LOW  from the dummy row: high once the far-end word lines are low and FB is high again
-* Two predec (AL3 AL2 gives the high pair PH0..PH3, AL1 AL0 the low pair PL0..PL3) and 16 rowdrv:
-* row i = 4*hi + lo takes PA = PH(hi), PB = PL(lo). The dummyrow shares the strobes.
-* The word lines carry no wire load here: each column carries its share (0.5 fF per line per
-* column). The predecode lines' wire is estimated below; the strobes' wire is in core.spice.
-* Internal nodes: ph0..ph3, pl0..pl3; rows xr0..xr15; dummy row xdum (v(xdec.xdum.wwl) etc.).
+* Row decoder
 .subckt decoder AL3 AL2 AL1 AL0 RWLEN WWLEN FBEN
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15

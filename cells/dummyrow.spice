@@ -1,20 +1,6 @@
-* dummyrow: a row driver that every strobe selects, loaded like a row, with a far-end detector.
-*
-* Ports: RWLEN WWLEN ROWS_LOW VDD VSS
-*   RWLEN, WWLEN  the decoder's read and write strobes (the same nets as the real rows see)
-*   ROWS_LOW      high when the dummy row's far-end WWL and RWL are low AND its FB is high again;
-*                 low while any of them is active. Goes to the controller, which waits for it before
-*                 it ends the write drive and starts precharge.
-* The driver is a rowdrv with PA = PB = VDD and FBEN = WWLEN, so it fires on every read (RWL) and
-* every write (WWL and FB) exactly as the selected row does. Its load is a row's: 16 real bitcells
-* (WBL tied to VSS, so a write leaves them holding 0 and no access leaks; RBL on a node of their own,
-* rbld) and 16 x 0.5 fF of wire on each of WWL, RWL and FB. It sits at the far end (bit 15) of the
-* word lines, and the detector reads the lines there, plus one gate each; so ROWS_LOW rises no
-* earlier than any real row is back in hold, at any corner.
-* Internal nodes (probed as v(x.wwl), v(x.rwl), v(x.fb)): wwl, rwl, fb, fbn, rlb.
-* Every pfet is at L = 0.2: at ff 1.95 V 85 C the kit's pfet_01v8 leaks about 49 nA/um at L 0.15
-* against 0.13 nA/um at L 0.2 (62 against 99 uA/um on at ss), and the periphery's standby share
-* is 1.0 uA. The nfets stay at L 0.15 (under 0.05 nA/um at ff 85 C).
+* Dummy row and far-end detector
+* Every strobe fires this row, which carries a row's load and sits past bit 15, so
+* ROWS_LOW never rises before a real row is back in hold.
 .subckt dummyrow RWLEN WWLEN ROWS_LOW VDD VSS
 XDRV VDD VDD RWLEN WWLEN WWLEN wwl rwl fb VDD VSS rowdrv
 * 16 cells of a row: gate loads on wwl, rwl and fb

@@ -1,9 +1,6 @@
-* makeram: the macro, 16 words x 16 bits: the access controller and the core.
-*
-* Pins: CLK EN WE A3..A0 D0..D15 RST_N in; Q0..Q15 out; VDD (periphery), VDDC (the
-* controller's share of the periphery supply, a pin of its own so that the benches can
-* weigh the macro's power without the controller; tie it to VDD), VDDA (array), VSS.
-* Inputs are taken at the rising edge of CLK; Q holds the last word read.
+* makeram macro
+* VDDC is the controller's share of VDD, a pin of its own so that a testbench can weigh
+* the macro's power without the controller. Tie it to VDD.
 .subckt makeram CLK EN WE A3 A2 A1 A0
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + RST_N

@@ -1,15 +1,6 @@
-* predec: static 2-to-4 predecoder.
-*
-* Ports: A1 A0 P0 P1 P2 P3 VDD VSS
-*   A1, A0   address pair, active high, stable from the clock's low phase through its high phase
-*   Pk       high when {A1,A0} = k: P0 = A1'A0', P1 = A1'A0, P2 = A1 A0', P3 = A1 A0
-* Makes its own complements (a1b, a0b). Each output is NAND2 + inverter, and drives the PA (or
-* PB) inputs of 4 rowdrv select gates along the decoder. It settles in the low phase, long before
-* any strobe, so every device is small: minimum leakage and area, not speed.
-* Internal nodes: a1b, a0b, pkb (k = 0..3).
-* Every pfet is at L = 0.2: at ff 1.95 V 85 C the kit's pfet_01v8 leaks about 49 nA/um at L 0.15
-* against 0.13 nA/um at L 0.2 (62 against 99 uA/um on at ss), and the periphery's standby share
-* is 1.0 uA. The nfets stay at L 0.15 (under 0.05 nA/um at ff 85 C).
+* 2-to-4 predecoder
+* Every PMOS is at L 0.2 to keep standby leakage at ff 85 C low (49 nA/um at L 0.15,
+* 0.13 nA/um at L 0.2); the predecoder settles in the low phase, so speed costs nothing.
 .subckt predec A1 A0 P0 P1 P2 P3 VDD VSS
 XMN1 a1b A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ complement of A1: drives two NAND2 inputs, minimum
 XMP1 a1b A1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x N

@@ -1,25 +1,6 @@
-* rowdrv: one row's gates and word-line drivers.
-*
-* Ports: PA PB RWLEN WWLEN FBEN WWL RWL FB VDD VSS
-*   PA, PB   predecode pair (one line of the high predecoder, one of the low); the row is selected
-*            when both are high. Static: the address settles in the clock's low phase.
-*   RWLEN    read strobe (high for the clock's high phase on a read)
-*   WWLEN    write strobe; FBEN feedback-cut strobe (both high for the high phase on a write)
-*   WWL      high while selected and WWLEN high (the access gates of 16 cells)
-*   RWL      high while selected and RWLEN high (the read-stack gates of 16 cells)
-*   FB       LOW while selected and FBEN high, high otherwise (the feedback device gates of 16
-*            cells; high in hold)
-*
-* Each line: NAND2(sel, enable), enable on the top transistor since it arrives last, then an
-* inverter chain. WWL and RWL: NAND2 + one inverter. FB: NAND2 + two inverters, one stage longer
-* than WWL, so at the end of a write FB returns high after WWL has fallen.
-* Loads at the far end of a row (16 cells, 16 x 0.5 fF of wire on each line):
-*   WWL: 16 x nfet_01v8_lvt 0.6/0.5 gates + 8 fF, about 50 fF
-*   RWL, FB: 16 x nfet_01v8 0.42/0.15 gates + 8 fF, about 21 fF each
-* Internal nodes: sel (row selected), rwlb, wwlb, fbb, fbx.
-* Every pfet is at L = 0.2: at ff 1.95 V 85 C the kit's pfet_01v8 leaks about 49 nA/um at L 0.15
-* against 0.13 nA/um at L 0.2 (62 against 99 uA/um on at ss), and the periphery's standby share
-* is 1.0 uA. The nfets stay at L 0.15 (under 0.05 nA/um at ff 85 C).
+* Row driver
+* FB's chain is one stage longer than WWL's, so FB returns high only after WWL has fallen.
+* Every PMOS is at L 0.2 for standby leakage at ff 85 C.
 .subckt rowdrv PA PB RWLEN WWLEN FBEN WWL RWL FB VDD VSS
 * row select: sel = PA and PB
 XMN1 selb PA ns1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14  $ select NAND2, static (address settles in the low phase): minimum
