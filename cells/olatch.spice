@@ -1,30 +1,22 @@
-* olatch: inverting output latch, Q = not SO.
-*
-* Ports: SO SAE Q VDD VSS
-*   SO   sense output
-*   SAE  latch enable: transparent while high (read phase), holding while low
-*   Q    data output, into the next stage
-* Polarity: stored 1 -> RBL high -> SO low -> Q=1; stored 0 -> SO high -> Q=0.
-* Structure: clocked inverter SO -> n1 (on while SAE high), n1 -> n2 inverter, clocked
-* feedback inverter n2 -> n1 (on while SAE low), output inverter n2 -> Q. n1 = not SO = Q.
-* Internal nodes: saeb, n1, n2, and the clocked-inverter stack middles a1, a2, b1, b2.
+* Inverting output latch, Q = not SO
 .subckt olatch SO SAE Q VDD VSS
+* Invert SAE
 XMN1 saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ SAE inverter: drives two gates
 XMP1 saeb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x N
-* input clocked inverter SO -> n1
+* Pass SO -> n1 while SAE is high: clocked inverter
 XMP2 a1 SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26  $ data pull-up (Q rising: SO falling, precharge case), stack of two
-XMP3 n1 saeb a1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98  $ enable partner
+XMP3 n1 saeb a1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.126 pd=2.26 ps=1.98  $ enable partner; L 0.2: off in standby, for its leakage
 XMN3 n1 SAE a2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98  $ enable partner; the read-a-0 edge, 2x for the stack
 XMN2 a2 SO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26  $ data pull-down (SO rising: a stored 0 read)
-* n1 -> n2
+* Invert n1 -> n2
 XMN4 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ internal inverter: drives feedback and output stage
-XMP4 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x N
-* feedback clocked inverter n2 -> n1, minimum (only holds)
-XMP5 b1 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42  $ hold pull-up, minimum
+XMP4 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x N; L 0.2: off in standby, for its leakage
+* Hold n1 while SAE is low: feedback clocked inverter n2 -> n1, minimum
+XMP5 b1 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.063 as=0.1218 pd=1.14 ps=1.42  $ hold pull-up, minimum; L 0.2: off in standby, for its leakage
 XMP6 n1 SAE b1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14  $ on while SAE low
 XMN6 n1 saeb b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14  $ on while SAE low
 XMN5 b2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42  $ hold pull-down, minimum
-* output inverter n2 -> Q
+* Drive Q: output inverter n2 -> Q
 XMN7 Q n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output: a kit inverter and the route to the pin, tens of fF
-XMP7 Q n2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x N
+XMP7 Q n2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x N; L 0.2: off in standby, for its leakage
 .ends olatch

@@ -1,0 +1,400 @@
+# periphery.tcl: the column periphery (wdrv, rblpre, sense, olatch of cells/) below the array.
+#
+# Sourced by layout/column.tcl; `periphery_draw` draws into the current edit cell, top edge at y = 0,
+# the block in x 0..width, y -height..0 (um). Devices are the kit's generators (sky130::*_draw, each
+# drawn in a scratch cell and flattened in place); wires, taps, wells and labels are drawn here.
+#
+# Rows from the top: p-tap and VSS rail; N1 (wdrv NMOS, sense NMOS); channel 1; P2 (wdrv PMOS,
+# rblpre, sense PMOS; wdrv's two inverter PMOS in a sub-row over the short devices); WPRE_B, PRE_B
+# and keeper gate contacts; n-tap and VDD rail; P3 (olatch PMOS); channel 2; N4 (olatch NMOS);
+# p-tap and VSS rail. One n-well (VDD) over P2 and P3.
+# Layers: li and met1 local; met2 vertical (bitline stubs, links between rows, VSS, Q); met3
+# horizontal control lines across the full width (WDEN, DL, WPRE_B, PRE_B, SAE), met1 rails VDD
+# and VSS across the full width, so that columns side by side join them.
+# Neighbours that share a diffusion contact but differ in W sit 0.035 um further apart (periph::step).
+
+namespace eval periph {}
+
+# ------------------------------------------------------------------------------------------------
+# Painting (um)
+# ------------------------------------------------------------------------------------------------
+proc periph::bx {x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+}
+proc periph::r {layer x1 y1 x2 y2} {
+    periph::bx $x1 $y1 $x2 $y2
+    paint $layer
+}
+proc periph::er {layer x1 y1 x2 y2} {
+    periph::bx $x1 $y1 $x2 $y2
+    erase $layer
+}
+proc periph::sq {layer x y s} {
+    set h [expr {$s / 2.0}]
+    periph::r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc periph::lab {name layer x1 y1 x2 y2} {
+    periph::bx $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+# wire of width w from (x1,y1) to (x2,y2), horizontal or vertical, ends extended by w/2
+proc periph::w {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    if {abs($y1 - $y2) < 0.0001} {
+        periph::r $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
+    } else {
+        periph::r $layer [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
+    }
+}
+# gate contact: licon 0.17 on poly 0.27 x 0.33; li 0.33 x 0.17 (h) or 0.17 x 0.33 (v)
+proc periph::gpad {x y {dir h}} {
+    periph::r poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    periph::sq pc $x $y 0.17
+    if {$dir eq "h"} {
+        periph::r li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    } else {
+        periph::r li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    }
+}
+# li to met1: mcon, met1 0.23 x 0.29; the wire on it gives the met1 its area
+proc periph::mcon {x y} {
+    periph::sq mcon $x $y 0.17
+    periph::r m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+# met1 to met2: via1 (Magic's 0.26), met1 and met2 0.26 x 0.32
+proc periph::via1 {x y} {
+    periph::sq via1 $x $y 0.26
+    periph::r m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    periph::r m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+# met2 to met3: via2 (Magic's 0.28), met2 0.28 x 0.37, met3 0.33
+proc periph::via2 {x y} {
+    periph::sq via2 $x $y 0.28
+    periph::r m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    periph::sq m3 $x $y 0.33
+}
+
+# ------------------------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------------------------
+# One nfet or pfet (01v8) of W w, L l, gate centre at x gx, diffusion from yb to yb + w: no guard
+# ring, no gate contacts (drawn here), li on the diffusion contacts only.
+proc periph::dev {type w l gx yb} {
+    set parent [cellname list self]
+    load periph_tmpdev -silent
+    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    foreach {k v} [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0] {
+        dict set p $k $v
+    }
+    sky130::sky130_fd_pr__${type}_01v8_draw $p
+    load $parent -silent
+    set yc [format %.3fum [expr {$yb + $w / 2.0}]]
+    getcell periph_tmpdev child 0 0 parent [format %.3fum $gx] $yc
+    flatten -doinplace
+    select clear
+    cellname delete periph_tmpdev
+}
+# A chain of devices sharing diffusion contacts. x0: the first contact's centre; devs: a list of
+# {w l}; align b: diffusions from y up, t: from y down.
+proc periph::chain {type x0 align y devs} {
+    set x $x0
+    set prev {}
+    foreach d $devs {
+        lassign $d w l
+        set gx [expr {$x + 0.145 + $l / 2.0}]
+        set stepped [expr {$prev ne {} && abs([lindex $prev 0] - $w) > 0.001}]
+        if {$stepped} { set gx [expr {$gx + 0.035}] }
+        if {$align eq "b"} {set yb $y} else {set yb [expr {$y - $w}]}
+        periph::dev $type $w $l $gx $yb
+        if {$stepped} {
+            periph::step $type [expr {$pg + [lindex $prev 1] / 2.0}] [expr {$gx - $l / 2.0}] \
+                [lindex $prev 0] $w $align $y
+        }
+        set pg $gx
+        set x [expr {$gx + $l / 2.0 + 0.145}]
+        set prev $d
+    }
+}
+# The contact (centre el + 0.16) shared by neighbours of widths wl, wr whose gate edges el, er are
+# 0.325 apart. For 0.27 past the short one's diffusion (its poly end, 0.075 more, and the notch's
+# own spacing) the tall one's diffusion reaches only 0.25 past its gate and carries no contact.
+proc periph::step {type el er wl wr align y0} {
+    if {$type eq "pfet"} {set d pdiff; set k pdc} else {set d ndiff; set k ndc}
+    set g [expr {$align eq "b" ? 1.0 : -1.0}]
+    if {$wl < $wr} {set ws $wl; set wt $wr; set et $er; set es $el} else {set ws $wr; set wt $wl; set et $el; set es $er}
+    set sg [expr {$es > $et ? 1.0 : -1.0}]
+    set cm [expr {$el + 0.16}]
+    periph::er $k $el $y0 $er [expr {$y0 + $g * $wt}]
+    periph::er li $el [expr {$y0 - $g * 0.1}] $er [expr {$y0 + $g * ($wt + 0.1)}]
+    periph::r $d $el $y0 $er [expr {$y0 + $g * $wt}]
+    periph::er $d [expr {$et + $sg * 0.25}] [expr {$y0 + $g * $ws}] $es [expr {$y0 + $g * ($ws + 0.27)}]
+    periph::r $k [expr {$cm - 0.085}] [expr {$y0 + $g * 0.06}] [expr {$cm + 0.085}] [expr {$y0 + $g * ($ws - 0.06)}]
+    set upper [expr {$wt - 0.06 - ($ws + 0.31) >= 0.17}]
+    if {$upper} {
+        periph::r $k [expr {$cm - 0.085}] [expr {$y0 + $g * ($ws + 0.31)}] [expr {$cm + 0.085}] [expr {$y0 + $g * ($wt - 0.06)}]
+    }
+    set lt [expr {$upper ? $wt + 0.02 : $ws + 0.02}]
+    periph::r li [expr {$cm - 0.085}] [expr {$y0 - $g * 0.02}] [expr {$cm + 0.085}] [expr {$y0 + $g * $lt}]
+}
+
+# ------------------------------------------------------------------------------------------------
+# The periphery of one column
+# ------------------------------------------------------------------------------------------------
+proc periphery_draw {} {
+    set u [lindex [units] 0]
+    units internal
+    set sn [snap]
+    snap internal
+    set W 4.55
+
+    # Levels (y, um). Pair 1: N1 row, channel 1 (gate contact rows A, B, C; dlb on met1 at R), P2.
+    set ytap -0.31                      ;# top p-tap row and VSS rail
+    set n1b -1.725                      ;# N1 diffusions from here up
+    set A [expr {$n1b - 0.275}]
+    set R [expr {$A - 0.40}]
+    set B [expr {$R - 0.40}]
+    set C [expr {$B - 0.54}]
+    set sbt [expr {$C - 0.32}]          ;# P2 sub-row top
+    set p2t [expr {$sbt - 0.15}]        ;# P2 tall devices' top
+    set p2b [expr {$p2t - 2.0}]         ;# P2 diffusions from here up
+    set sbb [expr {$p2b + 1.31}]        ;# P2 sub-row bottom
+    set py [expr {$p2b - 0.36}]         ;# WPRE_B, PRE_B, keeper gate contacts; WPRE_B line
+    set yv [expr {$py - 0.50}]          ;# n-tap row and VDD rail
+    # Pair 2: P3 row, channel 2 (rows U, V, J, D), N4.
+    set p3b [expr {$p2b - 2.16}]        ;# P3 diffusions from here up
+    set U [expr {$p3b - 0.32}]
+    set V [expr {$U - 0.54}]
+    set J [expr {$V - 0.54}]
+    set D [expr {$J - 0.54}]
+    set n4t [expr {$D - 0.275}]         ;# N4 diffusions from here down
+    set n4b [expr {$n4t - 0.84}]
+    set yg [expr {$n4b - 0.415}]        ;# bottom p-tap row and VSS rail
+    set ybot [expr {$yg - 0.33}]        ;# bottom edge
+
+    # ================= pair 1: write driver, precharge, keeper, sense
+    # N1: WBL|WDEN|nn|dlb|VSS|DL|dlb (MN4, MN3, MN1 wdrv), wdenb|WDEN|VSS|RBL|SO (MN2 wdrv, sense MN1)
+    periph::chain nfet 0.28 b $n1b {{1.0 0.15} {1.0 0.15} {0.42 0.15}}
+    periph::chain nfet 2.195 b $n1b {{0.42 0.15} {0.42 1.0}}
+    # P2, bottoms aligned: VDD|dlb|np|wdenb|WBL|WPRE_B|VDD|PRE_B|RBL|SO|VDD|RBL|SO
+    # (MP3, MP4, MP5 wdrv, rblpre MP1, MP2, sense MP1)
+    periph::chain pfet 0.58 b $p2b {{2.0 0.15} {2.0 0.15} {0.84 0.15} {0.84 0.15} {0.42 1.0} {2.0 0.2}}
+    # P2 sub-row over the short devices: wdenb|WDEN|VDD|DL|dlb (MP2, MP1 wdrv)
+    periph::chain pfet 2.195 b $sbb {{0.84 0.15} {0.84 0.2}}
+
+    # --- gate contacts in channel 1
+    periph::gpad 0.46 $A                                ;# WDEN (MN4)
+    periph::gpad 1.455 $A                               ;# DL (MN1)
+    periph::r poly 0.865 [expr {$n1b - 0.1}] 1.015 $B   ;# dlb: MN3 down, MP3 up, one contact
+    periph::r poly 0.725 [expr {$B - 0.075}] 1.015 [expr {$B + 0.075}]
+    periph::r poly 0.725 [expr {$p2t + 0.1}] 0.875 $B
+    periph::gpad 0.87 $B
+    periph::r poly 1.165 [expr {$p2t + 0.1}] 1.315 $C   ;# wdenb (MP4)
+    periph::gpad 1.24 $C
+    periph::r poly 2.34 [expr {$n1b - 0.1}] 2.49 [expr {$sbt + 0.1}]   ;# WDEN: MN2 and MP2
+    periph::gpad 2.535 $B v
+    periph::r poly 2.78 [expr {$sbt + 0.1}] 2.98 $C                   ;# DL (MP1 wdrv)
+    periph::gpad 2.84 $C
+    periph::r poly 3.35 [expr {$n1b - 0.1}] 4.08 [expr {$p2t + 0.1}]   ;# RBL: sense MN1 and MP1
+    periph::gpad 3.45 $A
+    # --- gate contacts below P2 (the short devices' free side): WPRE_B, PRE_B, keeper (SO)
+    periph::r poly 1.64 [expr {$p2b - 0.1}] 1.79 $py
+    periph::gpad 1.695 $py v
+    periph::r poly 2.08 [expr {$p2b - 0.1}] 2.23 $py
+    periph::gpad 2.175 $py v
+    periph::r poly 2.555 [expr {$p2b - 0.1}] 3.555 [expr {$py + 0.165}]
+    periph::gpad 3.3 $py v
+
+    # --- VSS: N1 sources up to the tap row
+    periph::r li 1.09 [expr {$n1b + 1.0}] 1.26 $ytap
+    periph::r li 2.55 [expr {$n1b + 0.44}] 2.72 $ytap
+    # --- VDD: P2 sources and the sub-row's, one li line (down to the rail through 3.715, below)
+    periph::r li 1.85 [expr {$p2b + 0.86}] 2.02 [expr {$sbb - 0.19}]
+    periph::r li 2.55 [expr {$sbb - 0.02}] 2.72 [expr {$sbb - 0.19}]
+    periph::r li 1.85 [expr {$sbb - 0.36}] 3.80 [expr {$sbb - 0.19}]
+    # --- WBL: stub, N1 drain (MN4), P2 drain (MP4, MP5)
+    set yw [expr {$n1b + 0.655}]
+    set yp [expr {$p2t - 0.46}]
+    periph::r m2 0.21 $yw 0.35 0
+    periph::mcon 0.28 $yw
+    periph::via1 0.28 $yw
+    periph::w m2 0.14 0.28 $yw 1.72 $yw
+    periph::w m2 0.14 1.72 $yw 1.72 $yp
+    periph::r m2 1.345 [expr {$yp - 0.16}] 1.79 [expr {$yp + 0.16}]
+    periph::mcon 1.475 $yp
+    periph::via1 1.475 $yp
+    # --- RBL: stub, the sense gates' contact, P2 drain (rblpre MP1, MP2)
+    set yr [expr {$p2b + 0.69}]
+    periph::r m2 4.20 $yw 4.34 0
+    periph::w m2 0.14 4.27 $yw 3.52 $yw
+    periph::w m2 0.14 3.52 $yw 3.52 $yr
+    periph::mcon 3.52 $A
+    periph::via1 3.52 $A
+    periph::via1 3.52 $yr
+    periph::w m1 0.14 3.52 $yr 2.39 $yr
+    periph::w m1 0.14 2.39 $yr 2.39 [expr {$p2b + 0.21}]
+    periph::mcon 2.39 [expr {$p2b + 0.21}]
+    # --- WDEN: MN4's contact and MN2/MP2's, to the WDEN line (met3 at A)
+    periph::mcon 0.46 $A
+    periph::via1 0.46 $A
+    periph::via2 0.46 $A
+    periph::mcon 2.535 [expr {$B + 0.03}]
+    periph::via1 2.535 [expr {$B + 0.03}]
+    periph::w m2 0.14 2.535 $B 2.535 $A
+    periph::via2 2.535 $A
+    # --- DL: MN1's contact and MP1's, to the DL line (met3 at C)
+    periph::mcon 1.36 $A
+    periph::via1 1.36 $A
+    periph::w m2 0.14 1.36 $A 1.36 $C
+    periph::via2 1.36 $C
+    periph::mcon 2.76 $C
+    periph::via1 2.76 $C
+    periph::via2 2.76 $C
+    # --- dlb: MN1 drain, MN3/MP3 gates, MP1 drain; met1 along R
+    periph::mcon 1.635 [expr {$n1b + 0.235}]
+    periph::r m1 1.52 [expr {$n1b + 0.055}] 2.02 [expr {$n1b + 0.305}]
+    periph::w m1 0.14 1.95 [expr {$n1b + 0.235}] 1.95 $R
+    periph::w m1 0.14 0.87 $R 3.125 $R
+    periph::w m1 0.14 0.87 $R 0.87 $B
+    periph::mcon 0.87 $B
+    periph::w m1 0.14 3.125 $R 3.125 [expr {$sbt - 0.15}]
+    periph::mcon 3.125 [expr {$sbt - 0.15}]
+    # --- wdenb: MN2 drain to MP2 drain, and MP4's gate, in li
+    periph::r li 2.11 [expr {$sbt - 0.02}] 2.28 [expr {$n1b + 0.02}]
+    periph::r li 1.075 [expr {$C - 0.085}] 2.28 [expr {$C + 0.085}]
+    # --- SO: the sense drains, and the keeper's gate below P2, in li
+    set yo [expr {$A - 0.47}]
+    periph::r li 3.84 [expr {$yo - 0.085}] 4.01 [expr {$n1b + 0.02}]
+    periph::r li 3.84 [expr {$yo - 0.085}] 4.31 [expr {$yo + 0.085}]
+    periph::r li 4.14 [expr {$yo - 0.085}] 4.31 [expr {$p2t + 0.02}]
+    periph::r li 4.14 [expr {$p2b - 0.02}] 4.31 [expr {$py + 0.085}]
+    periph::r li 3.215 [expr {$py - 0.085}] 4.31 [expr {$py + 0.085}]
+    # --- WPRE_B, PRE_B: to their lines (met3 at py and py - 0.63)
+    periph::mcon 1.695 $py
+    periph::via1 1.695 $py
+    periph::via2 1.695 $py
+    periph::mcon 2.175 $py
+    periph::via1 2.175 $py
+    periph::w m2 0.14 2.175 $py 2.175 [expr {$py - 0.63}]
+    periph::via2 2.175 [expr {$py - 0.63}]
+
+    # ================= pair 2: output latch
+    # P3: Q|n2|VDD|n1|n2 (MP7, MP4) and VDD|n2|b1|SAE|n1|saeb|a1|SO|VDD|SAE|saeb (MP5, MP6, MP3, MP2, MP1)
+    periph::chain pfet 0.305 b $p3b {{1.68 0.2} {0.84 0.2}}
+    periph::chain pfet 1.90 b $p3b {{0.42 0.2} {0.42 0.15} {0.84 0.2} {0.84 0.15} {0.84 0.15}}
+    # P3's outer ends trimmed by 0.02 (0.04 beyond the contact, 0.06 above and below it), so that
+    # the n-well encloses them by 0.18 within the width
+    periph::er pdiff 0.16 $p3b 0.18 [expr {$p3b + 1.68}]
+    periph::er pdiff 4.36 $p3b 4.38 [expr {$p3b + 0.84}]
+    # N4: Q|n2|VSS|n1|n2 (MN7, MN4) and VSS|n2|b2|saeb|n1|SAE|a2|SO|VSS|SAE|saeb (MN5, MN6, MN3, MN2, MN1)
+    periph::chain nfet 0.35 t $n4t {{0.84 0.15} {0.42 0.15}}
+    periph::chain nfet 2.0 t $n4t {{0.42 0.15} {0.42 0.15} {0.84 0.15} {0.84 0.15} {0.42 0.15}}
+
+    # --- gates across channel 2, and their contacts
+    set gt [expr {$p3b - 0.1}]
+    set gb [expr {$n4t + 0.1}]
+    periph::r poly 0.45 $gb 0.65 $gt            ;# n2: MP7, MN7
+    periph::gpad 0.57 $D
+    periph::r poly 0.97 $gb 1.175 $gt           ;# n1: MP4, MN4
+    periph::gpad 1.07 $V
+    periph::r poly 2.045 $gb 2.295 $gt          ;# n2: MP5, MN5
+    periph::gpad 2.16 $D
+    periph::r poly 2.535 $J 2.685 $gt           ;# SAE: MP6 across to MN3
+    periph::r poly 2.535 [expr {$J - 0.165}] 3.21 [expr {$J + 0.165}]
+    periph::r poly 3.06 $gb 3.21 $J
+    periph::gpad 2.9 $J
+    periph::r poly 3.01 $U 3.21 $gt             ;# saeb: MP3
+    periph::gpad 3.11 $U
+    periph::r poly 2.585 $gb 2.735 $D           ;# saeb: MN6
+    periph::gpad 2.66 $D
+    periph::r poly 3.50 $gb 3.65 $gt            ;# SO: MP2, MN2
+    periph::gpad 3.575 $V
+    periph::r poly 3.94 $gb 4.125 $gt           ;# SAE: MP1, MN1
+    periph::gpad 4.03 $J
+    # --- drains across the channel on met1: Q, n2, n1, saeb
+    foreach {xp xn x} {0.305 0.35 0.34  1.32 1.265 1.30  2.845 2.895 2.87  4.235 4.27 4.25} {
+        periph::mcon $xp [expr {$p3b + 0.21}]
+        periph::mcon $xn [expr {$n4t - 0.21}]
+        periph::w m1 0.14 $x [expr {$p3b + 0.21}] $x [expr {$n4t - 0.21}]
+    }
+    # --- n2 (li at D), n1 (li at V), saeb (li at U and D), SAE (li at J)
+    periph::r li 0.405 [expr {$D - 0.085}] 2.325 [expr {$D + 0.085}]
+    periph::mcon 1.30 $D
+    periph::r li 0.905 [expr {$V - 0.085}] 2.955 [expr {$V + 0.085}]
+    periph::mcon 2.87 $V
+    periph::r li 2.945 [expr {$U - 0.085}] 4.335 [expr {$U + 0.085}]
+    periph::mcon 4.25 $U
+    periph::r li 2.495 [expr {$D - 0.085}] 4.335 [expr {$D + 0.085}]
+    periph::mcon 4.25 $D
+    periph::r li 2.735 [expr {$J - 0.085}] 4.195 [expr {$J + 0.085}]
+    # --- SAE: to its line (met3 at J)
+    periph::mcon 3.75 $J
+    periph::via1 3.75 $J
+    periph::via2 3.75 $J
+    # --- SO: from the keeper's gate row down to MP2, MN2 on met2
+    set ys [expr {$p3b + 0.8}]
+    periph::mcon 4.225 $py
+    periph::via1 4.225 $py
+    periph::w m2 0.14 4.225 $py 4.225 $ys
+    periph::w m2 0.14 4.225 $ys 3.575 $ys
+    periph::w m2 0.14 3.575 $ys 3.575 $V
+    periph::mcon 3.575 $V
+    periph::via1 3.575 $V
+    # --- Q: down to the bottom edge on met2
+    periph::via1 0.34 [expr {$n4t - 0.21}]
+    periph::r m2 0.27 $ybot 0.41 [expr {$n4t - 0.21}]
+
+    # --- VDD: met1 rail over an n-tap row between P2 and P3; sources of P2 and P3 to it
+    periph::r m1 0 [expr {$yv - 0.13}] $W [expr {$yv + 0.13}]
+    periph::r nsd 1.70 [expr {$yv - 0.145}] 4.30 [expr {$yv + 0.145}]
+    periph::r nsc 1.82 [expr {$yv - 0.085}] 4.18 [expr {$yv + 0.085}]
+    periph::r li 1.74 [expr {$yv - 0.085}] 4.26 [expr {$yv + 0.085}]
+    foreach x {2.10 2.60 3.10 3.60 4.10} { periph::sq mcon $x $yv 0.17 }
+    periph::r li 1.815 [expr {$p3b + 0.44}] 1.985 $yv
+    periph::r li 3.71 [expr {$p3b + 0.86}] 3.88 $yv
+    periph::r li 0.725 [expr {$p3b + 1.70}] 0.895 [expr {$yv + 0.085}]
+    periph::sq mcon 0.81 $yv 0.17
+    periph::mcon 0.58 [expr {$p2b + 0.24}]
+    periph::w m1 0.14 0.58 [expr {$p2b + 0.24}] 0.58 $yv
+    periph::mcon 3.715 [expr {$p2b + 0.21}]
+    periph::w m1 0.14 3.715 [expr {$p2b + 0.21}] 3.715 $yv
+    # --- VSS: met1 rails over p-tap rows at the top and the bottom, joined on met2 (x 3.15);
+    # the stub at the array's VSS line (x 2.95) lands on the top rail
+    foreach y [list $ytap $yg] {
+        periph::r m1 0 [expr {$y - 0.24}] $W [expr {$y + 0.24}]
+        periph::r psd 0.15 [expr {$y - 0.145}] 4.40 [expr {$y + 0.145}]
+        periph::r psc 0.27 [expr {$y - 0.085}] 4.28 [expr {$y + 0.085}]
+        periph::r li 0.19 [expr {$y - 0.085}] 4.36 [expr {$y + 0.085}]
+        for {set x 0.40} {$x < 4.3} {set x [expr {$x + 0.48}]} { periph::sq mcon $x $y 0.17 }
+        periph::via1 3.15 $y
+    }
+    periph::r m2 2.88 $ytap 3.02 0
+    periph::via1 2.95 $ytap
+    periph::w m2 0.14 3.15 $ytap 3.15 $yg
+    foreach x {0.805 2.0 3.81} {
+        periph::r li [expr {$x - 0.085}] [expr {$n4t - 0.44}] [expr {$x + 0.085}] $yg
+    }
+    # --- control lines, met3 across the full width
+    foreach y [list $A $C $py [expr {$py - 0.63}] $J] {
+        periph::r m3 0 [expr {$y - 0.15}] $W [expr {$y + 0.15}]
+    }
+    # --- n-well (VDD) over P2 and P3, within the width
+    periph::r nwell 0 [expr {$n1b - 0.945}] $W [expr {$p3b - 1.0}]
+    periph::er nwell -0.3 [expr {$ybot - 1}] 0 1
+    periph::er nwell $W [expr {$ybot - 1}] [expr {$W + 0.3}] 1
+
+    # --- labels: the column's ports (met3 lines, met1 rails, met2 Q)
+    foreach {name y} [list WDEN $A DL $C WPRE_B $py PRE_B [expr {$py - 0.63}] SAE $J] {
+        periph::lab $name metal3 0.05 [expr {$y - 0.1}] 0.45 [expr {$y + 0.1}]
+    }
+    periph::lab VDD metal1 0.05 [expr {$yv - 0.1}] 0.45 [expr {$yv + 0.1}]
+    periph::lab VSS metal1 0.05 [expr {$ytap - 0.16}] 0.45 [expr {$ytap + 0.16}]
+    periph::lab VSS metal1 0.05 [expr {$yg - 0.16}] 0.45 [expr {$yg + 0.16}]
+    periph::lab Q metal2 0.29 [expr {$ybot + 0.05}] 0.39 [expr {$ybot + 0.35}]
+
+    snap $sn
+    units $u
+    return [dict create width $W height [format %.3f [expr {-$ybot}]] \
+                wbl_x 0.28 rbl_x 4.27 vss_x 2.95 q_x 0.34 stub_w 0.14]
+}
