@@ -3,7 +3,7 @@
 #   make macro      the macro bench at tt (prints bits_ok and p_macro_uw)
 #   make test       the project's tests (pytest)
 #   make column_sch regenerate cells/column_sch.spice from the drawn column's extraction
-#   make png        the column's layout as doc/column.png
+#   make png        the column's layout as doc/column.png and doc/column_bottom.png
 #   make clean      remove what make built
 
 IVERILOG ?= iverilog
@@ -31,6 +31,7 @@ layout: $(COLUMN_GDS)
 
 $(COLUMN_GDS): layout/column.tcl
 	@mkdir -p $(BUILD)/layout
+	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 $(BUILD)/layout/magic.log; exit 1; }
@@ -48,6 +49,7 @@ column_sch: $(BUILD)/column_sch.spice
 
 png: $(COLUMN_GDS)
 	$(KLAYOUT_PYTHON) tools/layout_png.py $(COLUMN_GDS) doc/column.png
+	$(KLAYOUT_PYTHON) tools/layout_png.py $(COLUMN_GDS) doc/column_bottom.png --width 1000 --span -12 6
 
 # The testbenches' stimulus files are generated from tools/pattern.py and committed.
 stimulus:

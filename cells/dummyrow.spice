@@ -20,10 +20,10 @@ XC12 wwl fb rwl VSS rbld VDD VSS bitcell
 XC13 wwl fb rwl VSS rbld VDD VSS bitcell
 XC14 wwl fb rwl VSS rbld VDD VSS bitcell
 XC15 wwl fb rwl VSS rbld VDD VSS bitcell
-* estimated wire of a row: 16 column pitches of 3.0 um, 0.5 fF each, per line (goes away when drawn)
-CWWL wwl VSS 8f
-CRWL rwl VSS 8f
-CFB fb VSS 8f
+* row wire: 16 times one drawn column's share (cells/column_sch.spice)
+CWWL wwl VSS 24.2f
+CRWL rwl VSS 20.4f
+CFB fb VSS 23.9f
 * ROWS_LOW = (WWL low) and (RWL low) and (FB high), sensed at the far end: NOR3(wwl, rwl, fbn)
 XMN1 fbn fb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ FB sense inverter, minimum N ...
 XMP1 fbn fb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ ... 3x P: trip above mid-rail, so FB must be well up before fbn falls

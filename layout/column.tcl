@@ -1,18 +1,242 @@
-# periphery.tcl: the column periphery (wdrv, rblpre, sense, olatch of cells/) below the array.
-#
-# Sourced by layout/column.tcl; `periphery_draw` draws into the current edit cell, top edge at y = 0,
-# the block in x 0..width, y -height..0 (um). Devices are the kit's generators (sky130::*_draw, each
-# drawn in a scratch cell and flattened in place); wires, taps, wells and labels are drawn here.
-#
-# Rows from the top: p-tap and VSS rail; N1 (wdrv NMOS, sense NMOS); channel 1; P2 (wdrv PMOS,
-# rblpre, sense PMOS; wdrv's two inverter PMOS in a sub-row over the short devices); WPRE_B, PRE_B
-# and keeper gate contacts; n-tap and VDD rail; P3 (olatch PMOS); channel 2; N4 (olatch NMOS);
-# p-tap and VSS rail. One n-well (VDD) over P2 and P3.
-# Layers: li and met1 local; met2 vertical (bitline stubs, links between rows, VSS, Q); met3
-# horizontal control lines across the full width (WDEN, DL, WPRE_B, PRE_B, SAE), met1 rails VDD
-# and VSS across the full width, so that columns side by side join them.
-# Neighbours that share a diffusion contact but differ in W sit 0.035 um further apart (periph::step).
+# Column layout
 
+# Tile pitch and rows
+set tile_width 4.55
+set tile_height 2.70
+set tile_nrow 0.83
+set tile_prow 1.97
+set tile_channel 0.30
+
+# Gate and contact columns in the tile
+# P row:  ntap  [q | P1 | VDDA | P2 | qb]
+# N row:  [WBL | A | q]  [q | N1 | nf | F | VSS | N2a | qb | N2b | VSS | R2 | nr | R1 | RBL]
+array set tile_x {
+    wbl 0.28  a 0.675  qa 1.07
+    qn 1.63  n1 1.85  nf 2.07  f 2.29  vss1 2.51  n2a 2.73  qb 2.95  n2b 3.17  vss2 3.39
+    r2 3.61  nr 3.83  r1 4.05  rbl 4.27
+    pq 1.37  p1 1.765  vdda 2.16  p2 2.555  pqb 2.95
+    ntap 0.695  ptap 4.105
+}
+
+# Metal2 lines down the column
+array set tile_m2 {wbl 0.28 vdda 1.00 vss 2.95 rbl 4.27}
+
+proc tile_box {x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc tile_paint {layer x1 y1 x2 y2} {
+    tile_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc tile_cut {layer x y size} {
+    set half [expr {$size / 2.0}]
+    tile_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stack li to met2
+proc tile_stack {x y} {
+    tile_paint m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    tile_cut mcon $x $y 0.17
+    tile_cut via1 $x $y 0.26
+}
+
+# Gate contact
+# The generator's pads are 0.33 um of poly, too wide for gates 0.44 um apart; this one has the
+# 0.08 um overlap above and below the licon only.
+proc tile_gate_pad {x y} {
+    tile_paint poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    tile_cut pc $x $y 0.17
+    tile_paint li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+}
+
+# Generate one device cell
+proc tile_device {cell kind params} {
+    global tile_gate
+    load $cell -silent
+    units internal
+    set p [sky130::${kind}_defaults]
+    foreach {key value} $params { dict set p $key $value }
+    sky130::${kind}_draw $p
+    units microns
+
+    # Find the gate in the cell
+    select top cell
+    set bounds [box values]
+    select clear
+    if {[string match *pfet* $kind]} {
+        select area pfet
+    } elseif {[string match *lvt* $kind]} {
+        select area nfetlvt
+    } else {
+        select area nfet
+    }
+    set gate [select bbox]
+    select clear
+    set tile_gate($cell) [list [expr {[lindex $gate 0] - [lindex $bounds 0]}] \
+                               [expr {[lindex $gate 1] - [lindex $bounds 1]}] \
+                               [expr {[lindex $gate 2] - [lindex $gate 0]}]]
+}
+
+# Place a device by its gate's centre and bottom
+proc tile_place {cell x y} {
+    global tile_gate
+    lassign $tile_gate($cell) dx dy length
+    set left [expr {$x - $length / 2.0 - $dx}]
+    set bottom [expr {$y - $dy}]
+    tile_box $left $bottom $left $bottom
+    getcell $cell
+}
+
+proc tile_devices {} {
+    set common {guard 0 viasrc 0 viadrn 0 viagate 0 nf 1 m 1}
+
+    # Access device, gate contact below
+    tile_device tile_mna sky130_fd_pr__nfet_01v8_lvt \
+        [concat $common {w 0.6 l 0.5 topc 0 botc 1 polycov 50}]
+
+    # N1, F, N2 fingers, R2, R1
+    tile_device tile_mn sky130_fd_pr__nfet_01v8 \
+        [concat $common {w 0.42 l 0.15 topc 0 botc 0}]
+
+    # P1, P2
+    # Their gate contacts are drawn here: the generator grows the n-well around its own.
+    tile_device tile_mp sky130_fd_pr__pfet_01v8 \
+        [concat $common {w 0.42 l 0.5 topc 0 botc 0}]
+}
+
+proc tile_draw {} {
+    global tile_x tile_m2 tile_width tile_height tile_nrow tile_prow
+    load tile_bitcell -silent
+    set nrow $tile_nrow
+    set prow $tile_prow
+
+    # Place the devices
+    # XMN2 (0.84/0.15) is two 0.42 fingers around qb, so the whole N row is 0.42 wide and shares
+    # every junction; netgen merges the fingers into one 0.84 device. The access device's
+    # extra 0.18 of width hangs below the row, to keep it 0.34 from the n-well.
+    tile_place tile_mna $tile_x(a) [expr {$nrow - 0.18}]
+    foreach device {n1 f n2a n2b r2 r1} {
+        tile_place tile_mn $tile_x($device) $nrow
+    }
+    tile_place tile_mp $tile_x(p1) $prow
+    tile_place tile_mp $tile_x(p2) $prow
+
+    # Draw the n-well
+    tile_paint nwell [expr {$tile_x(ntap) - 0.325}] [expr {$nrow + 0.83}] \
+                     [expr {$tile_x(pqb) + 0.325}] [expr {$nrow + 1.87}]
+
+    # Contact F and R1 below the N row
+    set pad [expr {$nrow - 0.275}]
+    tile_gate_pad $tile_x(f) $pad
+    tile_gate_pad $tile_x(r1) $pad
+
+    # Contact P1 below the P row
+    set p1 $tile_x(p1)
+    set p1pad [expr {$prow - 0.32}]
+    tile_paint poly [expr {$p1 - 0.135}] $p1pad [expr {$p1 + 0.135}] [expr {$prow + 0.05}]
+    tile_gate_pad $p1 $p1pad
+
+    # Contact P2 above the P row
+    set p2 $tile_x(p2)
+    set p2pad [expr {$prow + 0.74}]
+    tile_paint poly [expr {$p2 - 0.135}] [expr {$prow + 0.50}] [expr {$p2 + 0.135}] $p2pad
+    tile_gate_pad $p2 $p2pad
+
+    # Contact R2 beside the P row
+    set r2 $tile_x(r2)
+    set r2pad [expr {$prow + 0.185}]
+    tile_paint poly [expr {$r2 - 0.075}] [expr {$nrow + 0.50}] [expr {$r2 + 0.075}] $r2pad
+    tile_gate_pad $r2 $r2pad
+
+    # Join N1 to P1
+    set n1 $tile_x(n1)
+    tile_paint poly [expr {$n1 - 0.075}] [expr {$nrow + 0.50}] [expr {$n1 + 0.075}] [expr {$prow + 0.05}]
+
+    # Join N2 fingers to P2
+    set n2a $tile_x(n2a)
+    tile_paint poly [expr {$n2a - 0.075}] [expr {$nrow + 0.50}] [expr {$n2a + 0.075}] [expr {$prow - 0.10}]
+    tile_paint poly [expr {$n2a - 0.075}] [expr {$nrow + 0.50}] [expr {$tile_x(n2b) + 0.075}] [expr {$nrow + 0.65}]
+
+    # Wire q
+    set strap [expr {$tile_x(pq) - 0.11}]
+    tile_paint li [expr {$tile_x(qa) - 0.085}] [expr {$nrow + 0.27}] [expr {$tile_x(qn) + 0.085}] [expr {$nrow + 0.44}]
+    tile_paint li $strap [expr {$nrow + 0.27}] [expr {$strap + 0.17}] [expr {$prow + 0.30}]
+    tile_paint li [expr {$tile_x(pq) - 0.085}] [expr {$prow + 0.20}] [expr {$tile_x(pq) + 0.085}] [expr {$prow + 0.825}]
+    tile_paint li [expr {$tile_x(pq) - 0.085}] [expr {$prow + 0.655}] [expr {$p2 + 0.165}] [expr {$prow + 0.825}]
+
+    # Wire qb
+    set qb $tile_x(qb)
+    tile_paint li [expr {$qb - 0.085}] [expr {$nrow + 0.30}] [expr {$qb + 0.085}] [expr {$prow + 0.30}]
+    tile_paint li [expr {$p1 - 0.165}] [expr {$prow - 0.405}] [expr {$qb + 0.085}] [expr {$prow - 0.235}]
+    tile_paint li [expr {$qb - 0.085}] [expr {$r2pad - 0.085}] [expr {$r2 + 0.165}] [expr {$r2pad + 0.085}]
+
+    # Draw the word lines
+    foreach {low high} {-0.76 -0.53 -0.39 -0.16 -0.02 0.21} {
+        tile_paint m1 0 [expr {$nrow + $low}] $tile_width [expr {$nrow + $high}]
+    }
+
+    # Tap WWL
+    set a $tile_x(a)
+    tile_paint li [expr {$a - 0.085}] [expr {$nrow - 0.40}] [expr {$a + 0.085}] [expr {$nrow + 0.18}]
+    tile_cut mcon $a [expr {$nrow + 0.095}] 0.17
+
+    # Tap FB
+    tile_cut mcon $tile_x(f) $pad 0.17
+
+    # Tap RWL
+    set r1 $tile_x(r1)
+    tile_paint li [expr {$r1 - 0.085}] [expr {$nrow - 0.73}] [expr {$r1 + 0.085}] [expr {$nrow - 0.25}]
+    tile_cut mcon $r1 [expr {$nrow - 0.645}] 0.17
+
+    # Tap the bitlines
+    set stack [expr {$nrow + 0.48}]
+    foreach contact {wbl vss1 vss2 rbl} {
+        set x $tile_x($contact)
+        tile_paint li [expr {$x - 0.085}] [expr {$nrow + 0.30}] [expr {$x + 0.085}] [expr {$stack + 0.085}]
+        tile_cut mcon $x $stack 0.17
+    }
+    tile_stack $tile_x(wbl) $stack
+    tile_stack $tile_x(rbl) $stack
+
+    # Tap VSS
+    tile_paint m1 [expr {$tile_x(vss1) - 0.16}] [expr {$stack - 0.13}] [expr {$tile_x(vss2) + 0.16}] [expr {$stack + 0.13}]
+    tile_cut via1 $tile_m2(vss) $stack 0.26
+
+    # Tap VDDA
+    set supply [expr {$prow + 0.21}]
+    tile_paint m1 [expr {$tile_x(ntap) - 0.16}] [expr {$supply - 0.13}] [expr {$tile_x(vdda) + 0.16}] [expr {$supply + 0.13}]
+    tile_cut mcon $tile_x(vdda) $supply 0.17
+    tile_cut mcon $tile_x(ntap) $supply 0.17
+    tile_cut via1 $tile_m2(vdda) $supply 0.26
+
+    # Draw the n-tap
+    set ntap $tile_x(ntap)
+    tile_paint nsd [expr {$ntap - 0.145}] [expr {$supply - 0.205}] [expr {$ntap + 0.145}] [expr {$supply + 0.205}]
+    tile_cut nsc $ntap $supply 0.17
+    tile_paint li [expr {$ntap - 0.085}] [expr {$supply - 0.165}] [expr {$ntap + 0.085}] [expr {$supply + 0.165}]
+
+    # Draw the p-tap
+    set ptap $tile_x(ptap)
+    set tap [expr {$nrow + 0.895}]
+    set vss2 $tile_x(vss2)
+    tile_paint psd [expr {$ptap - 0.205}] [expr {$tap - 0.145}] [expr {$ptap + 0.205}] [expr {$tap + 0.145}]
+    tile_cut psc $ptap $tap 0.17
+    tile_paint li [expr {$vss2 - 0.085}] [expr {$nrow + 0.30}] [expr {$vss2 + 0.085}] [expr {$tap + 0.085}]
+    tile_paint li [expr {$vss2 - 0.085}] [expr {$tap - 0.085}] [expr {$ptap + 0.165}] [expr {$tap + 0.085}]
+
+    # Draw the metal2 lines
+    foreach line {wbl vdda vss rbl} {
+        tile_paint m2 [expr {$tile_m2($line) - 0.13}] 0 [expr {$tile_m2($line) + 0.13}] $tile_height
+    }
+}
+
+# ------------------------------------------------------------------------------------------------
+# Periphery: wdrv, rblpre, sense and olatch below the array
+# ------------------------------------------------------------------------------------------------
+# The block spans x 0..width, y -height..0. Neighbours that share a diffusion contact but
+# differ in W sit 0.035 um further apart (periph::step).
 namespace eval periph {}
 
 # ------------------------------------------------------------------------------------------------
@@ -398,3 +622,67 @@ proc periphery_draw {} {
     return [dict create width $W height [format %.3f [expr {-$ybot}]] \
                 wbl_x 0.28 rbl_x 4.27 vss_x 2.95 q_x 0.34 stub_w 0.14]
 }
+
+# Join WBL, RBL and VSS to the periphery's stubs
+proc tile_joins {periphery} {
+    global tile_m2 tile_channel
+    foreach net {wbl rbl vss} {
+        set x $tile_m2($net)
+        if {abs([dict get $periphery ${net}_x] - $x) > 0.001} {
+            error "column.tcl: the periphery's $net stub is not under the array's line"
+        }
+        tile_paint m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $tile_channel
+    }
+}
+
+proc tile_column {} {
+    global tile_width tile_height tile_channel tile_nrow tile_m2
+    load column -silent
+
+    # Draw the periphery
+    set periphery [periphery_draw]
+    load column -silent
+    if {abs([dict get $periphery width] - $tile_width) > 0.001} {
+        error "column.tcl: the periphery is not as wide as the tile"
+    }
+    tile_joins $periphery
+
+    # Place the array, row 0 at the bottom
+    for {set row 0} {$row < 16} {incr row} {
+        set y [expr {$tile_channel + $row * $tile_height}]
+        tile_box 0 $y 0 $y
+        getcell tile_bitcell
+        identify tile_row$row
+    }
+    set top [expr {$tile_channel + 16 * $tile_height}]
+
+    # Label the ports
+    for {set row 0} {$row < 16} {incr row} {
+        set base [expr {$tile_channel + $row * $tile_height + $tile_nrow}]
+        foreach {name low high} {RWL -0.76 -0.53 FB -0.39 -0.16 WWL -0.02 0.21} {
+            tile_box 0.02 [expr {$base + $low}] 0.3 [expr {$base + $high}]
+            label $name$row c metal1
+        }
+    }
+    foreach {name line} {WBL wbl RBL rbl VSS vss VDDA vdda} {
+        set x $tile_m2($line)
+        tile_box [expr {$x - 0.13}] [expr {$top - 0.4}] [expr {$x + 0.13}] [expr {$top - 0.1}]
+        label $name c metal2
+    }
+}
+
+# Build and write
+snap internal
+tile_devices
+tile_draw
+tile_column
+catch {cellname delete (UNNAMED)}
+file mkdir build/layout
+foreach cell [cellname list allcells] {
+    cellname filepath $cell build/layout
+}
+load column
+select top cell
+writeall force
+gds write build/layout/column.gds
+quit -noprompt
