@@ -1,43 +1,23 @@
-ctrl_order: end-of-cycle order of the access controller (write, read, idle, reset)
-* ctrl (ctrl_seq through d_cosim, ctrl_time as kit transistors) with its inputs
-* through kit buffers and a stand-in for the core: capacitive loads of the
-* core's estimated sizes on each strobe, and ROWS_LOW made from the enables
-* through kit cells (the real one comes from the core's dummy row).
-*
-* Cycles (rising edges at 5, 15, 25, 35, 45, 55 ns; inputs change 0.3 ns after
-* each edge): 5 reset release (no strobe), 15 write A=5 D=0xA5A5, 25 read A=10
-* (D its complement), 35 idle (EN low), 45 read request with RST_N low (no
-* strobe), 55 read request in the release cycle (no strobe).
-*
-* Prints, in ns, the end-of-cycle gaps at the falling edge (each positive when
-* the order holds): gap_sae_rowslow_ns (read: SAE low to ROWS_LOW high),
-* gap_rowslow_wden_ns (write: ROWS_LOW high to WDEN low), gap_wden_pre_ns
-* (write: WDEN low to PRE_B low), gap_pre_lopen_ns (PRE_B low to the latches
-* opening, worse of write and read), and t_clk_rwlen_ns (CLK 50% to RWLEN 50%
-* at the read's rising edge). Also, at the rising edges: gap_lopen_strobe_ns
-* (latches closed to the first strobe rising) and gap_pre_strobe_ns (PRE_B
-* high to the first strobe rising); and idle_strobe_max_v (highest strobe
-* level in the idle and reset cycles), lopen_standby_v (lowest lopen level
-* late in the idle cycle's low phase: the latches open in standby) and
-* latch_errors (AL and DL bits not holding the write's values through its
-* high phase, or not taking the read's in the low phase after it).
-* Needs build/ctrl_seq.vvp (make).
-
+* ctrl_order: end-of-cycle order of the access controller
+* The controller's ctrl_seq runs in Icarus from build/ctrl_seq.vvp, which `make` builds.
 .include ../cells/ctrl.spice
 
 Vdd vdd 0 {vdd}
 
-* Sources, each pin through a kit buffer (buf_2): clock 100 MHz, 100 ps edges.
+* drive the pins: 100 MHz, edges at 5 ns (reset release), 15 (write A=5 D=0xA5A5),
+* 25 (read A=10, D its complement), 35 (idle), 45 (read with RST_N low), 55 (read in the
+* release cycle); inputs change 0.3 ns after each edge
 Vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 Vrst rst_s 0 pwl(0 0 2n 0 2.1n {vdd} 35.3n {vdd} 35.4n 0 46n 0 46.1n {vdd})
 Ven en_s 0 pwl(0 0 5.3n 0 5.4n {vdd} 25.3n {vdd} 25.4n 0 35.3n 0 35.4n {vdd})
 Vwe we_s 0 pwl(0 0 5.3n 0 5.4n {vdd} 15.3n {vdd} 15.4n 0)
-* aw_s, dw_s: high in the write cycle's bits; ar_s, dr_s: high in the read's.
+* aw_s and dw_s are high in the write cycle's bits, ar_s and dr_s in the read's
 Vaw aw_s 0 pwl(0 0 5.3n 0 5.4n {vdd} 15.3n {vdd} 15.4n 0)
 Var ar_s 0 pwl(0 0 15.3n 0 15.4n {vdd} 25.3n {vdd} 25.4n 0 35.3n 0 35.4n {vdd})
 Vdw dw_s 0 pwl(0 0 5.3n 0 5.4n {vdd} 15.3n {vdd} 15.4n 0)
 Vdr dr_s 0 pwl(0 0 15.3n 0 15.4n {vdd} 25.3n {vdd} 25.4n 0 35.3n 0 35.4n {vdd})
 
+* buffer the pins
 Xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Xbrst rst_s 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Xben en_s 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
@@ -63,20 +43,22 @@ Xbd13 dw_s 0 0 vdd vdd d13 sky130_fd_sc_hd__buf_2
 Xbd14 dr_s 0 0 vdd vdd d14 sky130_fd_sc_hd__buf_2
 Xbd15 dw_s 0 0 vdd vdd d15 sky130_fd_sc_hd__buf_2
 
+* place the controller
 Xctrl clk en we a3 a2 a1 a0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 rst_n rows_low
 + al3 al2 al1 al0 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
 + rwlen wwlen fben wden sae pre_b wpre_b vdd 0 ctrl
 
-* Core stand-in. Row enables: 17 row gates of about 3 fF and 50 um of wire.
+
+* load the strobes as the core would: row enables 17 gates of about 3 fF and 50 um of wire
 Crwlen rwlen 0 60f
 Cwwlen wwlen 0 60f
 Cfben fben 0 60f
-* Column strobes: 16 columns of a few fF of gate and 50 um of wire.
+* column strobes: 16 columns of a few fF of gate and 50 um of wire
 Csae sae 0 80f
 Cpre pre_b 0 80f
 Cwpre wpre_b 0 80f
 Cwden wden 0 80f
-* AL: a predecoder input each; DL: one write driver each and its wire.
+* AL: a predecoder input each; DL: one write driver each and its wire
 Cal3 al3 0 15f
 Cal2 al2 0 15f
 Cal1 al1 0 15f
@@ -97,7 +79,8 @@ Cdl12 dl12 0 12f
 Cdl13 dl13 0 12f
 Cdl14 dl14 0 12f
 Cdl15 dl15 0 12f
-* ROWS_LOW: NOR of the word-line enables, delayed by four kit inverters.
+
+* make ROWS_LOW from the word-line enables, delayed by four kit inverters
 Xrl_nor rwlen wwlen 0 0 vdd vdd rl0 sky130_fd_sc_hd__nor2_1
 Xrl_i1 rl0 0 0 vdd vdd rl1 sky130_fd_sc_hd__inv_1
 Xrl_i2 rl1 0 0 vdd vdd rl2 sky130_fd_sc_hd__inv_1
@@ -107,11 +90,11 @@ Xrl_i4 rl3 0 0 vdd vdd rows_low sky130_fd_sc_hd__inv_1
 .save v(al3) v(al2) v(al1) v(al0) v(dl0) v(dl1) v(dl15)
 .save v(clk) v(rwlen) v(wwlen) v(fben) v(wden) v(sae) v(pre_b) v(wpre_b) v(rows_low) v(xctrl.xtime.lopen)
 
-* Step 20 ps: with 5 ps, ngspice 45 stopped at 20 ns (timestep too small)
-* where the clock's breakpoint meets the XSPICE bridges' events.
+* Keep the step at 20 ps: at 5 ps ngspice 45 stops at 20 ns (timestep too small), where the
+* clock's breakpoint meets the XSPICE bridges' events.
 .tran 20p 60n
 
-* Read cycle (rising edge 25 ns, falling edge 30 ns).
+* time the read cycle's strobes (rising edge 25 ns, falling edge 30 ns)
 .meas tran t_rd_clk_r when v(clk)='vdd/2' rise=1 td=24n
 .meas tran t_rd_rwlen_r when v(rwlen)='vdd/2' rise=1 td=24n
 .meas tran t_rd_sae_r when v(sae)='vdd/2' rise=1 td=24n
@@ -121,7 +104,8 @@ Xrl_i4 rl3 0 0 vdd vdd rows_low sky130_fd_sc_hd__inv_1
 .meas tran t_rd_rl_r when v(rows_low)='vdd/2' rise=1 td=29n
 .meas tran t_rd_pre_f when v(pre_b)='vdd/2' fall=1 td=29n
 .meas tran t_rd_lopen_r when v(xctrl.xtime.lopen)='vdd/2' rise=1 td=29n
-* Write cycle (rising edge 15 ns, falling edge 20 ns).
+
+* time the write cycle's strobes (rising edge 15 ns, falling edge 20 ns)
 .meas tran t_wr_wwlen_r when v(wwlen)='vdd/2' rise=1 td=14n
 .meas tran t_wr_fben_r when v(fben)='vdd/2' rise=1 td=14n
 .meas tran t_wr_wden_r when v(wden)='vdd/2' rise=1 td=14n
@@ -131,7 +115,8 @@ Xrl_i4 rl3 0 0 vdd vdd rows_low sky130_fd_sc_hd__inv_1
 .meas tran t_wr_wden_f when v(wden)='vdd/2' fall=1 td=19n
 .meas tran t_wr_pre_f when v(pre_b)='vdd/2' fall=1 td=19n
 .meas tran t_wr_lopen_r when v(xctrl.xtime.lopen)='vdd/2' rise=1 td=19n
-* Idle and reset cycles: no strobe may rise.
+
+* check that no strobe rises in the idle and reset cycles, and that the latches open
 .meas tran v_rwlen_idle max v(rwlen) from=33n to=60n
 .meas tran v_wwlen_idle max v(wwlen) from=33n to=60n
 .meas tran v_fben_idle max v(fben) from=33n to=60n
@@ -139,8 +124,8 @@ Xrl_i4 rl3 0 0 vdd vdd rows_low sky130_fd_sc_hd__inv_1
 .meas tran v_sae_idle max v(sae) from=33n to=60n
 .meas tran lopen_standby_v min v(xctrl.xtime.lopen) from=42n to=44.9n
 
-* Latches: closed through the write's high phase (holding A=5, D=0xA5A5
-* while the pins already carry the read's), open in the low phase after it.
+* count latch errors: AL and DL must hold the write's values (A=5, D=0xA5A5) through its high
+* phase, while the pins already carry the read's, and take the read's in the low phase after it
 .meas tran v_l0 find v(al0) at=19.5n
 .meas tran v_l1 find v(al1) at=19.5n
 .meas tran v_l2 find v(al2) at=19.5n
@@ -161,6 +146,7 @@ Xrl_i4 rl3 0 0 vdd vdd rows_low sky130_fd_sc_hd__inv_1
 .meas tran n_lat3 param='(abs(v_l12/vdd - 1) > 0.5 ? 1 : 0) + (abs(v_l13/vdd - 0) > 0.5 ? 1 : 0)'
 .meas tran latch_errors param='n_lat0 + n_lat1 + n_lat2 + n_lat3'
 
+* print the gaps: each is positive when the order holds
 .meas tran gap_sae_rowslow_ns param='(t_rd_rl_r - t_rd_sae_f)*1e9'
 .meas tran gap_rowslow_wden_ns param='(t_wr_wden_f - t_wr_rl_r)*1e9'
 .meas tran gap_wden_pre_ns param='(t_wr_pre_f - t_wr_wden_f)*1e9'

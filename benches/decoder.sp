@@ -1,28 +1,6 @@
-* decoder bench: row decoder with loaded word lines, a read of row 5 and a write of row 10
-*
-* The decoder (two predec, 16 rowdrv, dummyrow) from {vdd} on its own supply (vdec), so its
-* energy and leakage are measured apart; the address and strobe drivers are kit buffers
-* (buf_2 for AL, buf_4 for the strobes) from PWL sources on a second supply; every row carries
-* 16 bitcells and 16 x 0.5 fF of wire on each of WWL, RWL and FB (subcircuit rowload), the cells
-* on VDDA from {vdd}. ROWS_LOW drives a kit inverter, as it would in the controller.
-* Cycles (100 MHz, strobes high for 5 ns):
-*   AL = 5 from the start; read:  RWLEN  2 ns to 7 ns;  AL -> 10 at 9 ns (low phase)
-*   write: WWLEN, FBEN 12 ns to 17 ns;  AL -> 5 at 19 ns;  standby (strobes low) from 22 ns
-* Prints (50% = vdd/2 on the decoder pins and lines):
-*   t_rwl_ns        RWLEN rise to RWL5 rise (read strobe to the row, at the row's far end)
-*   t_wwl_ns        WWLEN rise to WWL10 rise; t_fb_ns: WWLEN rise to FB10 fall
-*   t_rows_low_ns   strobe fall to ROWS_LOW rise, the later of the read and the write
-*   gap_wwl_fb_ns   end of the write: WWL10 fall to FB10 rise
-*   gap_fb_rowslow_ns  FB10 rise to ROWS_LOW rise (the dummy row falls no earlier than row 10)
-*   gap_rwl_rowslow_ns RWL5 fall to ROWS_LOW rise (the same for the read)
-*   glitch_v        highest level of any unselected WWL or RWL over the whole run
-*   fb_dip_v        vdd less the lowest level of any unselected FB
-*   e_read_pj, e_write_pj  decoder supply energy in the read and in the write cycle (lines included)
-*   i_leak_ua       decoder supply current in standby (strobes low, AL = 5)
-* Run with signoff sim at tt, ss, ff, sf and fs on the schematic, and 3 mismatch samples at ff;
-* about 2.5 minutes of one thread a run. Not run: other temperatures and supplies than the corners'.
-*
-* Word-line load of one row: 16 cells (WBL to VSS, RBL on a node of its own) and the row's wire.
+* decoder: row decoder with loaded word lines
+
+* load one row: 16 cells (WBL to VSS, RBL on a node of its own) and the row's wire
 .subckt rowload WWL RWL FB VDDA VSS
 XC0 WWL FB RWL VSS rbl VDDA VSS bitcell
 XC1 WWL FB RWL VSS rbl VDDA VSS bitcell
@@ -40,7 +18,7 @@ XC12 WWL FB RWL VSS rbl VDDA VSS bitcell
 XC13 WWL FB RWL VSS rbl VDDA VSS bitcell
 XC14 WWL FB RWL VSS rbl VDDA VSS bitcell
 XC15 WWL FB RWL VSS rbl VDDA VSS bitcell
-* estimated wire: 16 column pitches of 3.0 um, 0.5 fF each, per line
+* wire: 16 column pitches of 3.0 um, 0.5 fF each, per line
 CWWL WWL VSS 8f
 CRWL RWL VSS 8f
 CFB FB VSS 8f
@@ -49,12 +27,15 @@ CFB FB VSS 8f
 .include ../cells/dummyrow.spice
 .include ../cells/decoder.spice
 
+* power the decoder on its own supply (vdec), apart from the drivers and the cells
 .param tr=100p
 Vdec vdec 0 {vdd}
 Vbuf vbuf 0 {vdd}
 Vcell vcell 0 {vdd}
 
-* address (AL = 5, then 10 at 9 ns, then 5 at 19 ns) and strobes, each through a kit buffer
+
+* drive AL = 5, a read (RWLEN 2 to 7 ns), AL = 10 at 9 ns, a write (WWLEN and FBEN 12 to
+* 17 ns), AL = 5 at 19 ns, then standby from 22 ns, each through a kit buffer
 VA3 a3 0 pwl(0 0 9n 0 '9n+tr' {vdd} 19n {vdd} '19n+tr' 0)
 VA2 a2 0 pwl(0 {vdd} 9n {vdd} '9n+tr' 0 19n 0 '19n+tr' {vdd})
 VA1 a1 0 pwl(0 0 9n 0 '9n+tr' {vdd} 19n {vdd} '19n+tr' 0)
@@ -74,12 +55,12 @@ CW_RWLEN rwlen 0 9f
 CW_WWLEN wwlen 0 9f
 CW_FBEN fben 0 9f
 
+* place the decoder, load every row as in the array
 XDEC al3 al2 al1 al0 rwlen wwlen fben
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14 fb15
 + rows_low vdec 0 decoder
-* every row loaded as in the array
 XL0 wwl0 rwl0 fb0 vcell 0 rowload
 XL1 wwl1 rwl1 fb1 vcell 0 rowload
 XL2 wwl2 rwl2 fb2 vcell 0 rowload
@@ -96,10 +77,10 @@ XL12 wwl12 rwl12 fb12 vcell 0 rowload
 XL13 wwl13 rwl13 fb13 vcell 0 rowload
 XL14 wwl14 rwl14 fb14 vcell 0 rowload
 XL15 wwl15 rwl15 fb15 vcell 0 rowload
-* ROWS_LOW into the controller's next gate
+* drive the controller's next gate from ROWS_LOW
 XRL rows_low 0 0 vbuf vbuf rows_low_b sky130_fd_sc_hd__inv_1
 
-* the dummy row's cells hold 0 (its WBL is VSS), as after its first write
+* start the dummy row's cells at 0 (their WBL is VSS), as after its first write
 .ic v(xdec.xdum.xc0.q)=0 v(xdec.xdum.xc0.qb)={vdd}
 .ic v(xdec.xdum.xc1.q)=0 v(xdec.xdum.xc1.qb)={vdd}
 .ic v(xdec.xdum.xc2.q)=0 v(xdec.xdum.xc2.qb)={vdd}
@@ -123,7 +104,7 @@ XRL rows_low 0 0 vbuf vbuf rows_low_b sky130_fd_sc_hd__inv_1
 .save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 .save v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7) v(fb8) v(fb9) v(fb10) v(fb11) v(fb12) v(fb13) v(fb14) v(fb15)
 
-* timing
+* time the strobes to the rows (50% of vdd), ROWS_LOW and the end-of-write gaps
 .meas tran t_rwl trig v(rwlen) val=vh rise=1 targ v(rwl5) val=vh rise=1
 .meas tran t_wwl trig v(wwlen) val=vh rise=1 targ v(wwl10) val=vh rise=1
 .meas tran t_fb trig v(wwlen) val=vh rise=1 targ v(fb10) val=vh fall=1
@@ -139,7 +120,9 @@ XRL rows_low 0 0 vbuf vbuf rows_low_b sky130_fd_sc_hd__inv_1
 .meas tran gap_wwl_fb_ns param='g_wwl_fb*1e9'
 .meas tran gap_fb_rowslow_ns param='g_fb_rl*1e9'
 .meas tran gap_rwl_rowslow_ns param='g_rwl_rl*1e9'
-* unselected lines: row 10 WWL and row 5 RWL only outside their own cycles
+
+* find the highest unselected WWL and RWL and the lowest unselected FB (rows 10 and 5 outside
+* their own cycles)
 .meas tran gw0 max v(wwl0)
 .meas tran gw1 max v(wwl1)
 .meas tran gw2 max v(wwl2)
@@ -193,7 +176,8 @@ XRL rows_low 0 0 vbuf vbuf rows_low_b sky130_fd_sc_hd__inv_1
 .meas tran mfmin param='min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(mf0,mf1),mf2),mf3),mf4),mf5),mf6),mf7),mf8),mf9),mf10),mf11),mf12),mf13),mf14),mf15)'
 .meas tran glitch_v param='max(gwmax,grmax)'
 .meas tran fb_dip_v param='vdd-mfmin'
-* energy a cycle and standby current of the decoder supply
+
+* measure the decoder's energy a cycle and its standby current
 .meas tran q_rd integ i(vdec) from=2n to=12n
 .meas tran q_wr integ i(vdec) from=12n to=22n
 .meas tran i_sb avg i(vdec) from=24n to=26n

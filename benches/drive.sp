@@ -1,10 +1,6 @@
-* drive: on-current of the three device types the macro uses, per um of width, at the run's
-* process, supply and temperature (a development bench; no row reads it).
-* It shows which way each process corner moves NMOS and PMOS: the write of a one is worst with
-* slow NMOS (the access device passes less) and fast PMOS (I2's trip rises).
-* Devices at the bitcell's lengths: nfet_01v8 L=0.15 (I2's NMOS), nfet_01v8_lvt L=0.5 (the
-* access device), pfet_01v8 L=0.5 (the cell's PMOS); W = 1 um, |Vgs| = |Vds| = vdd.
-* Prints: in_ua_um, lvt_ua_um, ip_ua_um (magnitudes).
+* drive: on-current per um of the macro's device types
+
+* bias each device at |Vgs| = |Vds| = vdd, W = 1 um, at the bitcell's lengths
 Vdn dn 0 {vdd}
 Vdl dl 0 {vdd}
 Vg g 0 {vdd}
@@ -14,6 +10,7 @@ Vs s 0 {vdd}
 Vdp dp 0 0
 Xp dp 0 s s sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .control
+* print the currents as magnitudes
 op
 let in_ua_um = -i(vdn)*1e6
 let lvt_ua_um = -i(vdl)*1e6

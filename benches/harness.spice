@@ -1,10 +1,7 @@
-* The macro benches' common harness: the macro, its input drivers and its output loads.
-*
-* Every input pin is driven from the stimulus source (benches/stim/NAME.spice, node s_NAME)
-* through a kit buffer, which gives the pin a real source impedance and real edges; the
-* clock through a larger buffer, as a clock tree's last stage would. Each Q is loaded by a
-* kit inverter, its next stage. Drivers and loads run from the bench supply vddi, so that
-* the macro's own supplies (vdd, vddc, vdda) carry only its own current.
+* Harness of the macro-level benches
+* Drivers and loads run from vddi, so that the macro's supplies carry only its own current.
+
+* drive each pin from its stimulus source (s_NAME) through a kit buffer, the clock through buf_8
 Xb_clk s_clk 0 0 vddi vddi clk sky130_fd_sc_hd__buf_8
 Xb_rst_n s_rst_n 0 0 vddi vddi rst_n sky130_fd_sc_hd__buf_2
 Xb_en s_en 0 0 vddi vddi en sky130_fd_sc_hd__buf_2
@@ -30,12 +27,14 @@ Xb_d13 s_d13 0 0 vddi vddi d13 sky130_fd_sc_hd__buf_2
 Xb_d14 s_d14 0 0 vddi vddi d14 sky130_fd_sc_hd__buf_2
 Xb_d15 s_d15 0 0 vddi vddi d15 sky130_fd_sc_hd__buf_2
 
+* place the macro
 XDUT clk en we a3 a2 a1 a0
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + rst_n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd vddc vdda 0 makeram
 
+* load each Q with a kit inverter
 Xl_q0 q0 0 0 vddi vddi ql0 sky130_fd_sc_hd__inv_1
 Xl_q1 q1 0 0 vddi vddi ql1 sky130_fd_sc_hd__inv_1
 Xl_q2 q2 0 0 vddi vddi ql2 sky130_fd_sc_hd__inv_1
@@ -53,6 +52,7 @@ Xl_q13 q13 0 0 vddi vddi ql13 sky130_fd_sc_hd__inv_1
 Xl_q14 q14 0 0 vddi vddi ql14 sky130_fd_sc_hd__inv_1
 Xl_q15 q15 0 0 vddi vddi ql15 sky130_fd_sc_hd__inv_1
 
+* include the macro's blocks (bit 15 is column, bits 0 to 14 column_sch)
 .include ../cells/makeram.spice
 .include ../cells/ctrl.spice
 .include ../cells/core.spice

@@ -1,5 +1,4 @@
-"""The benches' input sequences: what the architecture's bench table asks for, and the
-committed stimulus files equal to what tools/pattern.py generates."""
+"""Tests of the benches' input sequences."""
 
 from pathlib import Path
 

@@ -147,3 +147,98 @@ OPEN) printed the same figures; it runs the macro bench at tt alone for now.
 
 None: every row that a bench measures is met on the schematic. The rows on `signoff/pending`
 are there because their parts (the model, the controller's benches and flow) are not built.
+
+## Crossings
+
+The locked corners pair each process with one end of the ranges: ss and fs cold at 1.6 V, ff and
+sf hot at 1.95 V. The runs below take each process to the other pairings that the ranges (1.6 to
+1.95 V, -40 to 85 C) allow, so that no block passes only because its corner's supply and
+temperature help it. They are outside CI. Each bench ran once at each condition, and wpulse and
+snm also with 30 mismatch samples (seeds 1 to 30) where a row's condition touches a crossing.
+
+| crossing | process | supply | temperature |
+|---|---|---|---|
+| slow, cold, high supply | ss | 1.95 V | -40 C |
+| slow, hot | ss | 1.6 V | 85 C |
+| fast, cold | ff | 1.95 V | -40 C |
+| fast, hot, low supply | ff | 1.6 V | 85 C |
+| fs at the other end | fs | 1.95 V | 85 C |
+| sf at the other end | sf | 1.6 V | -40 C |
+
+Each run has this form, with its own output folder:
+
+    signoff sim signoff/makeram.toml BENCH --corner C --at vdd=V --at temp=T -j 1 --out build/sim/crossings/LABEL
+
+Note that `--at vdd` moves the corner's supply but not its vdda parameter. The access bench
+powers VDDA from {vdda}, so its runs add `--at vdda=V`. signoff refuses `--at vdda` for a deck
+that never uses it, and snm, wpulse, rbl, decoder and ctrl_order power every block from {vdd}.
+The mismatch runs add `--samples 30 -j 3`.
+
+### Results at each crossing
+
+snm, wpulse, decoder and ctrl_order simulate schematics. rbl and access run bit 15 as the
+extracted column (Magic, capacitance only) and the rest as schematics, marked "extracted". Times
+are in ns, levels in V. A gap is the smallest of a bench's end-of-cycle gaps.
+
+| bench | figure | ss 1.95 V -40 C | ss 1.6 V 85 C | ff 1.95 V -40 C | ff 1.6 V 85 C | fs 1.95 V 85 C | sf 1.6 V -40 C | limit or budget | source |
+|---|---|---|---|---|---|---|---|---|---|
+| access | t_access_ns | 1.094 | 1.746 | 0.767 | 1.115 | 1.025 | 1.437 | at most 4.0 (row) | extracted |
+| access | latch_margin_ns | 1.265 | 1.929 | 0.929 | 1.329 | 1.135 | 1.903 | above 0 | extracted |
+| access | smallest gap, ns | 0.182 | 0.274 | 0.137 | 0.197 | 0.171 | 0.257 | at least 0.050 | extracted |
+| rbl | margin_mv | 1047.9 | 780.2 | 1014.2 | 749.7 | 809.3 | 959.2 | at least 250 (row) | extracted |
+| rbl | t_rwl_q_ns | 0.620 | 1.008 | 0.404 | 0.606 | 0.597 | 0.721 | at most 1.5 (budget) | extracted |
+| wpulse | t_wpulse_ns | 0.199 | 0.425 | 0.136 | 0.255 | 0.219 | 0.302 | at most 3.0 | schematic |
+| wpulse | write_margin_mv | 531.0 | 405.3 | 632.6 | 492.6 | 556.6 | 497.9 | at least 100 | schematic |
+| snm | hold_snm_mv | 730.3 | 613.3 | 686.1 | 584.8 | 718.2 | 526.3 | at least 200 | schematic |
+| snm | i2_trip_v | 0.758 | 0.646 | 0.719 | 0.623 | 0.800 | 0.544 | at least 0.5 hot, below the write level cold | schematic |
+| decoder | gap_wwl_fb_ns | 0.123 | 0.157 | 0.078 | 0.099 | 0.073 | 0.229 | at least 0.050 | schematic |
+| decoder | t_wwl_ns | 0.203 | 0.310 | 0.157 | 0.238 | 0.187 | 0.327 | none | schematic |
+| decoder | glitch_v | 0.0005 | 0.0017 | 0.0006 | 0.0005 | 0.0006 | 0.0004 | none | schematic |
+| decoder | i_leak_ua | 0.010 | 0.017 | 0.013 | 0.046 | 0.035 | 0.017 | none | schematic |
+| ctrl_order | smallest gap, ns | 0.104 | 0.169 | 0.069 | 0.097 | 0.090 | 0.129 | at least 0.050 | schematic |
+| ctrl_order | latch_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+
+Every figure is met. In every rbl run both reads returned the stored value (q_read1_v at the
+supply, q_read0_v within 10 uV of ground) and the 15 zeros were stored before the reads. The
+tightest condition for the controller is ff at 1.95 V and -40 C, where PRE_B rises 69 ps before
+the first strobe (gap_pre_strobe_ns). The decoder's WWL-to-FB gap at row 10 is 73 ps at fs 85 C
+and 78 ps at ff -40 C, both at 1.95 V.
+
+### Mismatch at the 1.6 V crossings
+
+The write-pulse rows are at ss 1.6 V (both temperatures) and the project's at fs 1.6 V -40 C,
+and the hold-SNM rows at ss and ff 1.6 V (both temperatures). The 1.6 V conditions that they
+touch and no row holds are the skews at their other temperature, fs 85 C and sf -40 C. Goals
+are mean plus 4 sigma for the write pulse and mean less 4 sigma for the margins.
+
+| bench | condition | figure | mean | sigma | goal | limit | met |
+|---|---|---|---|---|---|---|---|
+| wpulse | fs 1.6 V 85 C | t_wpulse_ns | 0.480 | 0.051 | 0.684 | at most 3.0 | yes |
+| wpulse | fs 1.6 V 85 C | write_margin_mv | 335.5 | 16.4 | 269.8 | at least 100 | yes |
+| wpulse | sf 1.6 V -40 C | t_wpulse_ns | 0.302 | 0.022 | 0.389 | at most 3.0 | yes |
+| wpulse | sf 1.6 V -40 C | write_margin_mv | 499.7 | 15.8 | 436.5 | at least 100 | yes |
+| snm | fs 1.6 V 85 C | hold_snm_mv | 638.1 | 18.7 | 563.2 | at least 200 | yes |
+| snm | sf 1.6 V -40 C | hold_snm_mv | 508.7 | 19.7 | 430.0 | at least 200 | yes |
+
+All from the schematic. I2's trip over the samples runs from 0.650 to 0.742 V at fs 85 C and
+from 0.496 to 0.575 V at sf -40 C. The lowest sample at sf cold falls just under the 0.5 V that
+the trip window asks for at ff and sf hot. The window does not name this condition, and its SNM
+is still 466 mV.
+
+At fs 1.6 V 85 C the first wpulse bench voided one sample in 30. Its last run, at the widths
+the search had found, failed the write of a 0 that had passed at the same width one run
+before. The cycles followed the searched pulses, so each run saw its own time grid, and a width
+within a fraction of a picosecond of the boundary could pass once and fail the next time. The
+bench now starts every cycle 7.5 ns after the one before and, if the confirming run fails,
+widens the failing width by one search step (0.55 ps), at most three times. All 30 samples then
+passed, and one of them needed one step.
+
+### Wire corners
+
+The kit's res and cap corners select only the models of its passive devices, and the macro has
+none. The column's extraction gives one set of capacitances whatever the corner. A scratch
+configuration under build/crossings/ that adds ff with high wire RC and ss with low gave exactly
+the figures of ff and ss. On the extracted column, rbl gave 855.24 mV at both ff settings and
+900.82 mV at both ss settings, and access at ff, 1.95 V, -40 C gave 0.767 ns with either. The fast corner with high wire capacitance, which
+would shorten the end-of-cycle gaps, cannot be run this way. It needs the extracted
+capacitances scaled to the kit's high and low interconnect corners.
