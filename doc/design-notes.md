@@ -1,8 +1,9 @@
 # makeram design notes
 
 Each design failure met on the way: what failed, its cause and its fix, with the run that
-showed it. Figures are from ngspice on the schematic (no block is drawn yet) unless a note says
-otherwise. Attempts at a missed limit are recorded under "Attempts at missed limits".
+showed it. Figures are from ngspice; each note says whether the column was the schematic
+(sch) or the drawn column extracted as bit 15 (ext), and notes of the first cut are all sch.
+Attempts at a missed limit or budget are recorded under "Attempts at missed limits".
 
 ## First cut (issue: the whole macro on first-cut transistors, working at typical)
 
@@ -99,9 +100,8 @@ otherwise. Attempts at a missed limit are recorded under "Attempts at missed lim
   | fs | 362.0 | 232.5 | 31.0 |
 
 - Fix: the project's write-margin rows (second review, case 1) run at the kit's fs process at
-  1.6 V and -40 C, the condition the case describes, as well as at the locked corner sf that
-  the plan named (DR-6). The locked corners are kept as they are: their sf (cold, 1.6 V) is a
-  fast-NMOS corner in this kit, and their fs is hot and at 1.95 V.
+  1.6 V and -40 C, the condition the case describes. The locked limits file has since moved fs
+  to 1.6 V, -40 C and sf to 1.95 V, 85 C (R-1), and the rows at sf were dropped.
 
 ### Standby: the periphery, not the array, draws the current
 - Seen: at ff, 1.95 V, 85 C the macro draws 3.32 uA in standby, of which the array (VDDA)
@@ -112,8 +112,7 @@ otherwise. Attempts at a missed limit are recorded under "Attempts at missed lim
   dominate; at L = 0.5 um it leaks little. The column periphery's PMOS at L = 0.15 um (write
   driver, precharge, sense and output latch, 16 columns) leak about 49 nA/um at this corner
   (decoder note above).
-- Fix: none yet, as the row is met with 1.7 uA to spare. The lever, for the margins issue, is
-  L = 0.2 um on the periphery PMOS that are off in standby, as was done in the decoder.
+- Fix: L = 0.2 um on the periphery PMOS that are off in standby (R-5, next section).
 
 ### The macro bench's power rose with the bench's input timing
 - Seen: p_macro_uw at tt went from 149.9 uW (inputs changed once, 0.3 ns after each edge) to
@@ -125,7 +124,82 @@ otherwise. Attempts at a missed limit are recorded under "Attempts at missed lim
 - Fix: none needed; the bench keeps the harder timing (second review, case 2), and the power
   row (at most 500 uW) is met with it.
 
-## First figures of the first cut
+## Corners and the drawn column
+
+### Standby after the periphery's long PMOS (R-5)
+- Seen: 3.32 uA at ff, 1.95 V, 85 C, 3.30 uA of it on VDD in the column periphery (standby
+  bench, first cut, sch).
+- Fix: L = 0.2 um on the periphery PMOS that are off in standby: wdrv XMP1 (DL high), sense
+  XMP1 (RBL high), olatch XMP3, XMP4, XMP5 and XMP7 (by the latched value). The standby bench
+  at ff then reads 0.064 uA (sch, `signoff sim signoff/makeram.toml standby --corner ff`), of
+  which VDD 0.047, VDDA 0.010 and VDDC 0.011 uA, and 0.076 uA with the drawn column as bit 15
+  (ext, the same command).
+- Cost: read access at ss -40 C went from 1.316 to 1.454 ns (access bench, sch), as the sense
+  pull-up and the output latch lost about a quarter of their drive.
+
+### The drawn column's wires are heavier than the estimates
+- Seen: the extraction (`signoff extract signoff/column.toml column`, capacitance only) gives
+  10.9 fF on WBL and 10.6 fF on RBL against 6 fF estimated, and 1.51, 1.49 and 1.28 fF of each
+  row's WWL, FB and RWL in one column against 0.5 fF (24, 24 and 20 fF over the 16 columns).
+  Read access at ss -40 C rose from 1.454 to 1.786 ns (access bench, ext), and RWL to RBL at
+  the trip from 0.18 to 0.34 ns at fs (rbl bench).
+- Cause: the estimates took 3.0 um pitches of bare metal; the drawn tile is 4.55 um wide, and
+  each line also carries its contacts, gate pads and the neighbouring lines' coupling.
+- Fix: none needed for the rows (access 1.786 ns against 4.0). `cells/column_sch.spice` takes
+  the extracted loads (tools/column_sch.py, `make column_sch`) and the dummy row takes 16 times
+  one column's word-line share, so the schematic columns and ROWS_LOW see the drawn load.
+
+### Generator gate pads too wide for the tile
+- Seen: Magic's DRC (poly.2) on the first tile: the generator's 0.33 um poly pads came 0.20 um
+  from the neighbouring gate ends at the tile's 0.44 um gate pitch; on the PMOS the pad also
+  grew the n-well to within 0.34 um of the NMOS row (diff/tap.9).
+- Fix: the tile's devices are drawn with no generator pads; layout/column.tcl draws 0.27 um
+  pads with the 0.08 um overlap above and below only.
+
+### The access device could not share q with I1's pull-down
+- Seen: with XMA (0.6 wide) abutting XMN1 (0.42 wide) on one diffusion, XMN1's poly end met
+  XMA's diffusion (poly.4), and the offset that cleared it made the two contact cuts overlap.
+- Fix: XMA on its own diffusion, its extra 0.18 um hanging below the row so that the n-well
+  spacing holds. A poly stub of XMN1 that ended 0.19 um short of P1's gate (poly.2) now runs
+  into the gate.
+
+### XMN2 drawn as two fingers
+- XMN2 (0.84/0.15) is two 0.42/0.15 fingers around qb, so the whole N row is 0.42 wide and
+  every junction is shared. LVS merges the fingers; the extracted netlist keeps two devices,
+  so on bit 15 each finger draws its own mismatch.
+
+### The device generators ignore the box
+- Seen: in the periphery, every generated device landed at the origin whatever the box.
+- Fix: each periphery device is drawn in a scratch cell, placed, and flattened in place
+  (`periph::dev` in layout/column.tcl).
+
+### Neighbours of unequal width sharing a contact
+- Seen: a 0.84 and a 0.42 wide device sharing one diffusion contact failed the contact rules.
+- Fix: such neighbours sit 0.035 um further apart, and the wider one is contacted only along
+  the narrower one's width (rblpre MP1 on RBL; olatch MP3, MN3, MN2 and MN7). This adds about
+  100 ohm of diffusion, which the capacitance-only extraction does not show.
+
+### The rbl bench could not set its pattern at fs cold (R-2)
+- Seen: with the 15 zeros written at once, the write driver could not hold WBL low against 15
+  pull-ups at fs, 1.6 V, -40 C, and the run was void.
+- Fix: the bench writes rows 1 to 15 one cycle each, as the macro would, then the 1 into row
+  0, and stops with an error if the pattern is not stored before the reads.
+
+### The rbl bench stopped with "timestep too small"
+- Seen: at fs the run stopped at 130.8 ns: with a 20 ps step limit on the 50 ps grid of the
+  edges, the summed steps landed 2.5e-23 s short of a breakpoint.
+- Fix: a 19 ps step limit, off the edges' grid.
+
+### A schematic sense among the extracted column
+- Seen: `signoff run signoff/column.toml` failed column_read0 with "sense has no layout yet":
+  the rbl bench took the sense trip from a separate schematic sense instance.
+- Fix: the bench sweeps the column's own sense through a forcing resistor (1 TOhm in the
+  transient, 1 mOhm in the DC sweep). The trip is unchanged (1.085 V at ff, 0.758 V at fs).
+
+## Figures of the first cut
+
+These are superseded by README's results table: the corners, the periphery's PMOS and the
+column's wire loads have changed since.
 
 From ngspice on the schematic, one `signoff sim signoff/makeram.toml BENCH --corner C` run a
 bench and condition, with the conditions and the mismatch draw (30 samples) that `signoff run`
@@ -145,8 +219,24 @@ OPEN) printed the same figures; it runs the macro bench at tt alone for now.
 
 ## Attempts at missed limits
 
-None: every row that a bench measures is met on the schematic. The rows on `signoff/pending`
-are there because their parts (the model, the controller's benches and flow) are not built.
+Every row that a bench measures is met, on the schematic and with the drawn column extracted
+as bit 15. The rows on `signoff/pending` are there because their parts (the model, the
+controller's benches and flow, three of the faults) are not built.
+
+One budget of the architecture is missed: the macro bench's 15 minutes a run at one thread
+(R-6). Run side by side with other jobs on the 8-core machine, as CI runs it:
+
+| attempt | change | macro at sf, wall time | figures |
+|---|---|---|---|
+| before | bit 15 extracted, no change | 25.3 min (1496 s of analysis) | p_macro_uw 288.86, bits_ok 512 |
+| 1 | `.option bypass=1` in the macro deck | 19.9 min (1166 s) | 288.89, 512, every gap within 0.1 ps |
+| 2 | step limit 0.25 or 0.5 ns | 13 to 15 % shorter again | gap_fb_wden_ns moved by 30 ps (0.576 to 0.546), rejected |
+| 3 | shorter idle before the first edge and tail | about 1.5 % (estimated) | not applied |
+
+The rest of the time is device evaluation: about 54,800 Newton iterations over 11,500 time
+points for about 3,300 transistors. The sequence itself (66 cycles: reset, checkerboard,
+inverse in two passes, read-back) is what the function rows need, so it is kept. The bench's
+`minutes` in signoff/makeram.toml is 30.
 
 ## Crossings
 
