@@ -1,53 +1,183 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-The cases of a second review of makeram's plan (architecture and specification), found by
-reading them, with no simulation, and what the project did about each. Each case below held
-for the plan. The findings of the plan's first design review, DR-1 to DR-9, are in
-``doc/review.md``. Figures are from ngspice on the schematic (nothing is drawn yet), from
-``signoff sim`` runs with the conditions and mismatch draw that ``signoff run`` uses.
+Every finding of makeram's design reviews, with its failing case, its severity, the fix (or
+the reason for none) and the test or run that covers it, with that run's result. The plan's
+first review gave DR-1 to DR-9, a second review of the plan gave cases S-1 to S-3, and the
+review of the first whole macro gave R-1 to R-7. Severity is *high* where the macro would
+return wrong data, *medium* where a limit or a figure is at risk, and *low* for the record.
 
-Case 1: a one is never written with mismatch at the slow-NMOS, fast-PMOS corner, cold
--------------------------------------------------------------------------------------
+Figures name their run and their source: **sch** is the schematic, **ext** the drawn column
+extracted (bit 15, capacitance only) with 15 schematic columns, **model** the timed model.
+``signoff sim`` runs one bench at one corner with the conditions and mismatch draw of
+``signoff run``; the CI run is ``.ci/run`` on a clean clone.
 
-The plan checked the write level over mismatch only at ss; with a slow access device and a
-fast PMOS in I2 (higher trip) the margin is smaller, and no row held it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 6 25 20 20
 
-- Done: the project's own rows in ``signoff/makeram.toml`` take wpulse's ``write_margin_mv``
-  (Q's level through the access with the loop open, less I2's trip) over 30 samples, with a
-  mean row, a sigma row and the goal mean minus 4 sigma of at least 100 mV. The locked rows
-  are kept.
-- Corner: in this kit the process named sf is fast NMOS and slow PMOS, and fs is slow NMOS
-  and fast PMOS (``benches/drive.sp`` at 1.6 V, -40 C; ``doc/design-notes.md``). The rows
-  therefore run at sf 1.6 V -40 C, the corner the plan named, and at fs 1.6 V -40 C, the
-  condition of the case.
-- Result: met. sf: mean 499.7 mV, sigma 15.8, mean - 4 sigma 436.5 mV. fs at 1.6 V, -40 C:
-  mean 267.5 mV, sigma 15.9, mean - 4 sigma 203.9 mV. The design already had the margin (the
-  lvt access device at L = 0.5 um); it is now measured.
-
-Case 2: an address that meets the latch's setup can still pulse the old row's word line
----------------------------------------------------------------------------------------
-
-Inputs were "taken at the rising edge" with no setup time, while latch and predecoder must
-settle before the write strobe reaches the rows; the macro bench changed its inputs 9.7 ns
-before each edge, so it could not show the problem.
-
-- Done: a setup time of 1.5 ns and a hold time of 0.3 ns. The macro bench's inputs
-  (``tools/pattern.py``) carry junk, the complement of the next value, from 0.3 ns after an
-  edge until 1.5 ns before the next, so a latch, predecoder or row gate still settling at the
-  strobe writes or reads the wrong word, which the final read of all 16 words sees.
-- Result: fixed in the bench. bits_ok = 512 at tt, ss, ff, sf and fs. The settle time of
-  latch and predecoder is not printed as a figure of its own yet. Not built yet, and on
-  ``signoff/pending``: the controller's SDC (key ``ctrl-flow``) and the datasheet (key
-  ``datasheet``), which are to carry the same setup and hold.
-
-Case 3: the model's write pulse has no extracted figure to be compared with
----------------------------------------------------------------------------
-
-The only bench that finds a shortest write pulse, wpulse on a schematic cell, also supplies
-the model's parameter, so comparing the two says nothing about the layout.
-
-- Done: the rule is in the pending entry ``model``: the model's command searches the shortest
-  WWL pulse on a cell of the extracted column at each corner and uses that figure only as the
-  reference, never as a model parameter.
-- Result: not built yet (the model and the drawn column are on ``signoff/pending``).
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - result
+   * - DR-1
+     - WBL precharge starts before the far word line falls: a write of 0 at bit 15 becomes a 1.
+     - high
+     - A fixed end-of-cycle order: WWL low, FB high (FB's chain one stage longer), WDEN low only
+       once the dummy row reports its far-end lines low (ROWS_LOW), then precharge.
+     - Macro bench at every corner (CI), access bench at ss -40 and 85 C: gaps at bit 15.
+     - Holds at every corner (CI run, ext, macro bench, write of word 0; ns, WWL low to FB high /
+       FB high to WDEN low / WDEN low to WPRE_B low): tt 0.238 / 0.691 / 0.333; ss 0.431 / 1.234
+       / 0.661; ff 0.166 / 0.511 / 0.249; fs 0.270 / 0.948 / 0.457; sf 0.244 / 0.568 / 0.292.
+       Access bench, write of word 15: ss -40 C 0.440 / 1.166 / 0.672; ss 85 C 0.336 / 1.026 /
+       0.541. Smallest 166 ps, over the 50 ps budget; bits_ok 512 at each corner.
+   * - DR-2
+     - Address and data latches reopen on the edge that ends the strobes, so a new address
+       glitches its row during a write.
+     - high
+     - Latches are kit latch cells that open only after ROWS_LOW (``lopen = nor2(CLK, PRE_B)``).
+     - Macro bench: inputs carry junk from 0.3 ns after each edge to 1.5 ns before the next,
+       words visited even then odd, D on a read the complement of the word.
+     - Holds: bits_ok 512 at tt, ss, ff, fs and sf (CI run, ext); tests/test_pattern.py passes.
+   * - DR-3
+     - Output latch still open when the RBL precharge returns, so Q takes the precharged value.
+     - high
+     - SAE falls on the undelayed clock; precharge waits for ROWS_LOW.
+     - Access bench: ``latch_margin_ns`` (SAE low to bit 15's SO moving), ``gap_sae_rwl_ns``.
+     - Holds (CI run, ext): latch_margin_ns 2.090 (ss -40 C) and 1.929 (ss 85 C). SAE low to RWL
+       low, macro bench: tt 0.192, ss 0.296, ff 0.148, fs 0.237, sf 0.181 ns; RWL low to PRE_B
+       low: 0.641, 1.179, 0.472, 0.870, 0.571 ns.
+   * - DR-4
+     - The read path inverts the data: every bit fails while the access probe still sees edges.
+     - high
+     - The output latch inverts (Q = not SO).
+     - Macro bench ``bits_ok``.
+     - Holds: bits_ok 512 at all five corners (CI run, ext); the rbl bench at ff reads Q = 1.95 V
+       after a stored 1 and 2.5 uV after a stored 0.
+   * - DR-5
+     - Hold-SNM rows at fast could measure the cell at 1.95 V.
+     - medium
+     - snm and wpulse power the cell from {vdd} alone and print ``vdda_v``.
+     - snm and wpulse, every row's condition.
+     - ``vdda_v`` = 1.6 V at all four hold-SNM conditions and in every wpulse run (sch).
+   * - DR-6
+     - A one may not pass the NMOS high enough at slow NMOS, cold, 1.6 V.
+     - high
+     - Access device nfet_01v8_lvt 0.6/0.5 (the kit's lvt threshold falls as L grows).
+     - wpulse ``write_margin_mv``; the project's rows at fs 1.6 V -40 C (30 samples).
+     - Holds, 30 samples each (CI run, sch; Q level and I2 trip as min..max; margin as mean,
+       sigma, mean - 4 sigma): ss -40 C Q 0.948..0.988 V, trip 0.602..0.665 V, margin
+       301..371 mV; fs 1.6 V -40 C Q 0.934..0.975 V, trip 0.662..0.725 V, 267.5, 15.9,
+       203.9 mV, over the 100 mV budget.
+   * - DR-7
+     - Hold SNM at fast and hot pays for the low I2 trip that the write needs.
+     - medium
+     - I2 skewed low but inside its window (N 0.84/0.15 against P 0.42/0.5).
+     - snm prints ``i2_trip_v`` at each condition (30 samples each in CI).
+     - Holds at the rows' conditions, 1.6 V, 30 samples each (CI run, sch): I2 trip ss -40 C
+       0.579..0.660 V, ss 85 C 0.592..0.682 V, ff -40 C 0.555..0.635 V, ff 85 C 0.568..0.660 V;
+       hold SNM mean - 4 sigma 535.1, 531.1, 498.7, 491.4 mV. At the crossing sf 1.6 V -40 C
+       the lowest sample's trip is 0.496 V with an SNM of 466 mV (design notes, crossings).
+   * - DR-8
+     - The 4-sigma goals paired a worst mean and a worst sigma from different conditions.
+     - medium
+     - In the locked limits file: one mean row, one sigma row and one goal a condition.
+     - signoff's lock check.
+     - Holds: signoff's lock check passed (2 of 2 items) in the CI run.
+   * - DR-9
+     - CI would take about 50 minutes.
+     - medium
+     - A CPU-time budget for each bench, one ngspice session a write search, ``xtrtol=7``,
+       KLU and a coarse print step in the macro-level decks.
+     - CI run time; bench run times.
+     - The CI run took 36.0 minutes in all, its makeram spec group 2023 s on 8 cores (the first
+       cut's took 1114 s with the macro at tt alone). The macro run is the critical path
+       (R-6).
+   * - S-1
+     - A one is never written with mismatch at slow NMOS and fast PMOS, cold, and no row held it.
+     - high
+     - The project's write-margin rows at the kit's fs process, 1.6 V, -40 C (mean - 4 sigma
+       at least 100 mV).
+     - wpulse, fs 1.6 V -40 C, 30 samples (CI).
+     - Met (CI run, sch): mean 267.5 mV, sigma 15.9 mV, mean - 4 sigma 203.9 mV.
+   * - S-2
+     - An address that meets the latch's setup can still pulse the old row's word line; the
+       bench changed its inputs 9.7 ns before each edge.
+     - high
+     - Setup 1.5 ns and hold 0.3 ns, in the datasheet's pin timing; the benches drive junk
+       outside that window.
+     - Macro bench at every corner (CI).
+     - Holds: bits_ok 512 at all five corners (CI run, ext). The datasheet gives setup and hold
+       (doc/datasheet.md); the controller's SDC is still to come (``signoff/pending``,
+       ``ctrl-flow``).
+   * - S-3
+     - The model's write pulse has no extracted figure to be compared with.
+     - medium
+     - The model's command bench is to search the shortest WWL pulse on a cell of the extracted
+       column and use it only as the reference.
+     - None yet: the model is not built (``signoff/pending``, key ``model``).
+     - Open.
+   * - R-1
+     - The locked corners named the skews by the usual convention; the kit's fs is slow NMOS and
+       fast PMOS, so the cold low-supply write of a one was never run.
+     - high
+     - The locked file now puts fs at 1.6 V -40 C and sf at 1.95 V 85 C; the project's
+       write-margin rows at sf are dropped and those at fs kept.
+     - ``function_corners`` at all five corners (CI).
+     - Holds: function_corners 512 at tt, ss, ff, fs and sf (CI run, ext, macro bench with bit 15
+       extracted).
+   * - R-2
+     - The rbl bench wrote its 15 zeros at once; at fs 1.6 V -40 C the write driver could not
+       hold WBL low and the run was void.
+     - medium
+     - The bench writes the 15 rows one at a time, as the macro would.
+     - rbl at fs 1.6 V -40 C and sf 1.95 V 85 C (``signoff sim``), ff (CI).
+     - Valid at every condition run (ext): margin_mv 834.5 at fs 1.6 V -40 C, 941.9 at sf 1.95 V
+       85 C (``signoff sim``), 855.2 at ff (CI run); both reads return the stored value.
+   * - R-3
+     - The documents said that CI judged function_corners at tt alone, while the CI run had run
+       the macro bench at all five corners.
+     - low
+     - Each figure in README.md and doc/ names its run; CI's figures are the CI run's.
+     - Reading README.md and doc/ against the CI run's report.
+     - Done: README.md gives the CI run's figures and corners (function_corners at all five).
+   * - R-4
+     - A one is completed only when the loop closes; the write time has a long tail at fs cold,
+       and FB returning before WWL falls at the far end would corrupt it.
+     - high
+     - End-of-write gaps printed on the extracted column at bit 15; the project's write-pulse
+       rows at fs 1.6 V -40 C beside the locked rows at ss.
+     - Access and macro benches (ext); wpulse at fs, 30 samples (CI).
+     - Gaps on the extracted bit 15 at every corner: see DR-1 (smallest WWL low to FB high
+       166 ps, ff), and at the six crossings (design notes): access bench smallest 137 ps (ext),
+       decoder bench WWL low to FB high 73 ps at fs 1.95 V 85 C (sch). Write pulse at fs
+       1.6 V -40 C, 30 samples (CI run, sch): mean 0.900 ns, sigma 0.223 ns, mean + 4 sigma
+       1.794 ns, met; t_wpulse1 0.627..1.794 ns, t_wpulse0 0.239..0.273 ns.
+   * - R-5
+     - The column periphery, not the array, set the standby current (3.30 of 3.32 uA at ff).
+     - medium
+     - L = 0.2 um on the periphery PMOS that are off in standby (wdrv XMP1, sense XMP1, olatch
+       XMP3, XMP4, XMP5, XMP7).
+     - standby at ff, before and after (``signoff sim``, sch).
+     - Standby at ff: 3.32 uA before (first cut, sch), 0.064 uA after (sch) and 0.076 uA with
+       the drawn column as bit 15 (CI run, ext). Cost: read access at ss -40 C 1.316 to 1.454 ns
+       (sch).
+   * - R-6
+     - CI time rests on one long macro run, which the extracted column would lengthen.
+     - medium
+     - ``.option bypass=1`` in the macro deck, 21 % shorter at sf with every figure unchanged; a
+       coarser step limit was tried and rejected, as it moved a gap by 30 ps (design notes,
+       attempts).
+     - CI run time; macro run time a corner.
+     - Not met: each macro run took 19.4 to 19.7 minutes in the CI run, against the 15 minute
+       budget, with bit 15 extracted (25.3 minutes at sf before the fix). CI took 36.0 minutes in
+       all, its makeram spec group 2023 s, under the 120 minute limit but over the 30 minutes
+       aimed at. Open.
+   * - R-7
+     - The review record and the results were spread over two folders and unlabelled by source.
+     - low
+     - One folder ``doc/``, this one table, and a source column in every results table.
+     - Reading README.md and doc/.
+     - Done.

@@ -8,11 +8,12 @@ during a write FB opens the latch loop, so the one write bitline drives Q throug
 nfet_01v8_lvt access device without fighting the opposite inverter; reads go through a
 decoupled two-NMOS stack onto a separate read bitline.
 
-This is the first cut: every analog block as transistors (hand-written SPICE in `cells/`), the
-controller's timing as the kit's standard cells at transistor level, its request flags in
-SystemVerilog through ngspice's d_cosim. No block is drawn yet, so every transistor figure
-below is from the **schematic** (with junction areas and estimated wire loads); there is no
-model yet.
+Every analog block is transistors (hand-written SPICE in `cells/`), the controller's timing is
+the kit's standard cells at transistor level, and its request flags are SystemVerilog through
+ngspice's d_cosim. One column, bit 15, is drawn from the kit's device generators
+(`layout/column.tcl`), passes DRC and LVS, and its extracted netlist (capacitance only) stands
+in bit 15 of every macro-level testbench beside 15 schematic columns that carry the drawn
+column's wire loads. There is no timed model yet.
 
 ## Block diagram
 
@@ -34,48 +35,69 @@ output latch inverts, Q=1. Inputs are valid from 1.5 ns before the rising edge (
 
 ## Results
 
-Every figure below is from ngspice on the **schematic** (hand-written netlists with junction
-areas and estimated wire loads; nothing is drawn or extracted yet), made by
-`signoff sim signoff/makeram.toml BENCH --corner C` with the row's conditions and the default
-draw of mismatch samples. The CI run of `.ci/run` (`signoff run signoff/makeram.toml`, SIGNOFF
-OPEN, its spec group 1114 s on 8 cores) printed the same figures, with one difference in what
-it ran: it judges function_corners, like function_tt, at tt alone for this first whole macro
-(its note), so the macro bench at ss, ff, sf and fs is from `signoff sim` only. The corners are
-the locked limits file's: tt 1.8 V 27 C; ss and sf 1.6 V -40 C; ff and fs 1.95 V 85 C (a row
-may set vdd and temp). Sigma rows are over 30 mismatch samples.
+The figures below are those of the CI run (`.ci/run` on a clean clone of b8a5ea9, with an
+empty HOME, 36.0 minutes in all): `signoff run signoff/column.toml` ended SIGNOFF PASS and
+`signoff run signoff/makeram.toml` SIGNOFF OPEN, every failing item being on
+`signoff/pending`. The makeram spec group took 2023 s on 8 cores; each macro run took 19.4 to
+19.7 minutes. signoff prints these rows as "met on the schematic" because the other blocks are
+schematics; its run folders hold the extracted column (`netlists/column.spice`, "extracted by
+Magic"). The commits after that run change only README.md, doc/ and a comment in
+signoff/column.toml. The source column says what was simulated: **ext** is the macro with the
+drawn column extracted (capacitance only) as bit 15 and 15 schematic columns with its wire
+loads; **sch** is a schematic block bench. The corners are the locked file's: tt 1.8 V 27 C;
+ss and fs 1.6 V -40 C; ff and sf 1.95 V 85 C. In this kit fs is slow NMOS and fast PMOS, and
+sf the reverse. Sigma rows are over 30 mismatch samples.
 
-| row | limit | condition | figure | status |
-|---|---|---|---|---|
-| function_tt | bits_ok 512 | tt | 512 | met |
-| function_corners | bits_ok 512 | tt in CI; ss, ff, sf, fs by `signoff sim` | 512; 512, 512, 512, 512 | met |
-| read_access | at most 4.0 ns | ss -40 C, ss 85 C | 1.316, 1.312 ns | met |
-| read_access_stretch | at most 2.5 ns | ss -40 C, ss 85 C | 1.316, 1.312 ns | met |
-| write_pulse ss -40 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V -40 C | mean 0.749, sigma 0.150: 1.350 ns | met |
-| write_pulse ss 85 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V 85 C | mean 0.425, sigma 0.045: 0.606 ns | met |
-| hold_snm ss -40 C | mean - 4 sigma at least 200 mV | ss 1.6 V -40 C | mean 602.4, sigma 16.8: 535.1 mV | met |
-| hold_snm ss 85 C | mean - 4 sigma at least 200 mV | ss 1.6 V 85 C | mean 605.3, sigma 18.5: 531.1 mV | met |
-| hold_snm ff -40 C | mean - 4 sigma at least 200 mV | ff 1.6 V -40 C | mean 570.3, sigma 17.9: 498.7 mV | met |
-| hold_snm ff 85 C | mean - 4 sigma at least 200 mV | ff 1.6 V 85 C | mean 568.5, sigma 19.3: 491.4 mV | met |
-| rbl_margin | at least 250 mV | ff | 713.3 mV | met |
-| standby_current | at most 5 uA | ff | 3.32 uA | met |
-| macro_power | at most 500 uW | tt | 207.5 uW | met |
-| retention_stretch | bits_ok 256 | tt, VDDA 1.0 V for 200 ns | 256 | met |
-| model_access, model_write_pulse | at most 10 % | - | not built (the model) | pending |
-| ctrl_bench_*, ctrl_reset, ctrl_*_slack, ctrl_route, ctrl_power | - | - | not built | pending |
-| write margin sf -40 C (project row) | mean - 4 sigma at least 100 mV | sf 1.6 V -40 C | mean 499.7, sigma 15.8: 436.5 mV | met |
-| write margin fs 1.6 V -40 C (project row) | mean - 4 sigma at least 100 mV | fs 1.6 V -40 C | mean 267.5, sigma 15.9: 203.9 mV | met |
+| row | limit | condition | figure | source | status |
+|---|---|---|---|---|---|
+| function_tt | bits_ok 512 | tt | 512 | ext | met |
+| function_corners | bits_ok 512 | tt, ss, ff, fs, sf | 512 at each | ext | met |
+| read_access | at most 4.0 ns | ss -40 C, ss 85 C | 1.786, 1.746 ns | ext | met |
+| read_access_stretch | at most 2.5 ns | ss -40 C, ss 85 C | 1.786, 1.746 ns | ext | met |
+| write_pulse ss -40 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V -40 C | mean 0.749, sigma 0.150: 1.351 ns | sch | met |
+| write_pulse ss 85 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V 85 C | mean 0.425, sigma 0.045: 0.606 ns | sch | met |
+| hold_snm ss -40 C | mean - 4 sigma at least 200 mV | ss 1.6 V -40 C | mean 602.4, sigma 16.8: 535.1 mV | sch | met |
+| hold_snm ss 85 C | mean - 4 sigma at least 200 mV | ss 1.6 V 85 C | mean 605.3, sigma 18.5: 531.1 mV | sch | met |
+| hold_snm ff -40 C | mean - 4 sigma at least 200 mV | ff 1.6 V -40 C | mean 570.3, sigma 17.9: 498.7 mV | sch | met |
+| hold_snm ff 85 C | mean - 4 sigma at least 200 mV | ff 1.6 V 85 C | mean 568.5, sigma 19.3: 491.4 mV | sch | met |
+| rbl_margin | at least 250 mV | ff | 855.2 mV | ext | met |
+| standby_current | at most 5 uA | ff | 0.076 uA | ext | met |
+| macro_power | at most 500 uW | tt | 238.7 uW | ext | met |
+| retention_stretch | bits_ok 256 | tt, VDDA 1.0 V for 200 ns | 256 | ext | met |
+| model_access, model_write_pulse | at most 10 % | every corner | not built (the model) | model | pending |
+| ctrl_bench_*, ctrl_reset, ctrl_*_slack, ctrl_route, ctrl_power | (locked rows) | - | not built | - | pending |
+| write margin fs (project row) | mean - 4 sigma at least 100 mV | fs 1.6 V -40 C | mean 267.5, sigma 15.9: 203.9 mV | sch | met |
+| write pulse fs (project row) | mean + 4 sigma at most 3.0 ns | fs 1.6 V -40 C | mean 0.900, sigma 0.223: 1.794 ns | sch | met |
+| column_read0 (signoff/column.toml) | at most 1.5 ns | tt, ss, ff | 0.607, 0.995, 0.441 ns | ext, column alone | met |
 
 The write margin is Q's level through the access device with the loop open, less I2's trip
-(`wpulse.write_margin_mv`). In this kit the process named fs is slow NMOS and fast PMOS, the
-write of a one's worst case (`doc/design-notes.md`). At tt the macro bench also prints the
-end-of-cycle gaps at bit 15; the smallest at any corner is 86 ps, WWL low to FB high at ff
-(`doc/review.md`). Not yet met or not built: `signoff/pending`.
+(`wpulse.write_margin_mv`). The end-of-cycle gaps at bit 15, measured on the extracted column,
+are in `doc/design_review.rst` (DR-1, DR-3, R-4); the smallest at any corner is 148 ps, SAE
+low to RWL low at ff.
+The crossings of supply, temperature and process outside the locked corners are in
+`doc/design-notes.md`. Not met or not built yet: `signoff/pending`.
+
+## Layout
+
+The drawn column is 4.55 um wide and 55.47 um tall, 252.4 um2 or 15.8 um2 a bit (signoff's
+`column.area_um2`, from `signoff run signoff/column.toml`). Its bitcell tile is 4.55 by 2.70 um,
+12.3 um2, repeated 16 times in one orientation above the periphery (11.77 um of write driver,
+precharge and keeper, sense and output latch). WBL, RBL, VSS and VDDA run down the column on
+met2; each row's WWL, FB and RWL cross it on met1; the periphery's controls cross on met3.
+
+![The drawn column, turned a quarter to the left: the periphery at the right end](doc/column.png)
+
+![The periphery and the first two rows](doc/column_bottom.png)
+
+Both pictures come from `make png` (KLayout, `tools/layout_png.py`) on the GDS that
+`make layout` writes.
 
 ## Set-up
 
 The project needs these tools on the machine: `signoff`, the sign-off command (`signoff help`);
-ngspice 45 with XSPICE's d_cosim and Icarus Verilog 13 (its `ivlng` library); Python 3 with
-NumPy and pytest; GNU make; the sky130A kit under `$PDK_ROOT`. Only a `signoff run` whose last
+ngspice 45 with XSPICE's d_cosim and Icarus Verilog 13 (its `ivlng` library); Magic, Netgen and
+KLayout; Python 3 with NumPy and pytest, and `$PYTHON_EXE` with the klayout module for the
+layout pictures; GNU make; the sky130A kit under `$PDK_ROOT`. Only a `signoff run` whose last
 line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list, `signoff/pending`.
 
@@ -88,6 +110,13 @@ The tests:
 
     make test
 
+The column's layout, its extraction and the schematic column of bits 0 to 14 (after a change
+to `layout/column.tcl` or `cells/column.spice`, commit the regenerated file; signoff's rebuilt
+check holds the committed one equal to the extraction):
+
+    make layout
+    make column_sch
+
 CI (`.ci/run`) installs what it uses, builds, runs `make test`, then `signoff run` whole on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
@@ -95,11 +124,11 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 | folder | what |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: bitcell, wdrv, rblpre, sense, olatch, column, predec, rowdrv, dummyrow, decoder, core, ctrl_time (kit cells), ctrl (d_cosim and ctrl_time), makeram (the macro) |
+| `cells/` | one SPICE subcircuit a block: bitcell, wdrv, rblpre, sense, olatch, column (the drawn column's schematic), column_sch (generated by `tools/column_sch.py`: the schematic column with the drawn wire loads, bits 0 to 14), predec, rowdrv, dummyrow, decoder, core, ctrl_time (kit cells), ctrl (d_cosim and ctrl_time), makeram (the macro) |
+| `layout/` | `column.tcl`: the column's layout, one Magic Tcl script on the kit's device generators (`make layout` writes `build/layout/column.gds`) |
 | `ctrl/` | the controller's SystemVerilog: ctrl (top), ctrl_seq, ctrl_seq_cosim (d_cosim wrapper), ctrl_time (kit cells by name) |
 | `benches/` | ngspice decks: macro, access, wpulse, snm, rbl, standby, retention (sign-off), decoder and ctrl_order (single blocks), drive (device on-current at a corner); `harness.spice`; `stim/` (generated by `tools/pattern.py`) |
-| `tools/` | measurement code: the SNM butterfly extractor (`snm.py`), the access-time probe (`access.py`), the bit count (`bits.py`), the benches' sequences (`pattern.py`) |
-| `tests/` | pytest; `cases/` (waveforms with known answers, generated by `tests/cases/make_cases.py`) |
-| `signoff/` | `makeram.toml` (the configuration), `makeram.limits.toml` (the locked limits, an exact copy), `pending` |
-| `doc/` | `design-notes.md` (failures, causes, fixes; attempts at missed limits), `review.md` (the design review's findings DR-1 to DR-9 and their tests) |
-| `doc/` | `design_review.rst` (the second review's cases, what was done and their results) |
+| `tools/` | measurement code: the SNM butterfly extractor (`snm.py`), the access-time probe (`access.py`), the bit count (`bits.py`); the benches' sequences (`pattern.py`), the schematic column's generator (`column_sch.py`), the layout pictures (`layout_png.py`) |
+| `tests/` | pytest; `cases/` (inputs with known answers, written here; the waveforms generated by `tests/cases/make_cases.py`); `faults/` (the planted faults' patches) |
+| `signoff/` | `makeram.toml` (the macro's configuration), `makeram.limits.toml` (the locked limits, an exact copy), `column.toml` (the drawn column: DRC, LVS, extraction, one row, the layout fault), `pending` |
+| `doc/` | `datasheet.md` (pins, pin timing, blocks), `design-notes.md` (failures, causes, fixes; crossings; attempts at missed limits), `design_review.rst` (every review finding, its fix and its run), `column.png` and `column_bottom.png` (the column's layout, from `make png`) |

@@ -332,3 +332,19 @@ the figures of ff and ss. On the extracted column, rbl gave 855.24 mV at both ff
 900.82 mV at both ss settings, and access at ff, 1.95 V, -40 C gave 0.767 ns with either. The fast corner with high wire capacitance, which
 would shorten the end-of-cycle gaps, cannot be run this way. It needs the extracted
 capacitances scaled to the kit's high and low interconnect corners.
+
+As a stand-in, the access bench ran at ff (1.95 V, -40 and 85 C; `signoff sim
+signoff/makeram.toml access --corner ff -j 1`) on the project and on a scratch copy whose
+schematic columns (`cells/column_sch.spice`) and dummy row carry 1.3 times the extracted wire
+capacitance; bit 15 stayed as extracted. Every end-of-cycle gap stayed above 50 ps (ext, bit
+15; ns):
+
+| gap | ff -40 C | ff -40 C, wires x 1.3 | ff 85 C | ff 85 C, wires x 1.3 |
+|---|---|---|---|---|
+| WWL low to FB high | 0.181 | 0.217 | 0.168 | 0.202 |
+| FB high to WDEN low | 0.481 | 0.472 | 0.506 | 0.504 |
+| WDEN low to WPRE_B low | 0.255 | 0.253 | 0.243 | 0.243 |
+| SAE low to RWL low | 0.137 | 0.146 | 0.147 | 0.159 |
+| RWL low to PRE_B low | 0.468 | 0.465 | 0.474 | 0.470 |
+| latch_margin_ns | 0.929 | 0.934 | 0.987 | 0.996 |
+| t_access_ns | 0.767 | 0.788 | 0.827 | 0.842 |
