@@ -3,9 +3,10 @@ Design review
 
 Every finding of makeram's design reviews, with its failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it, with that run's result. The plan's
-first review gave DR-1 to DR-9, a second review of the plan gave cases S-1 to S-3, and the
-review of the first whole macro gave R-1 to R-7. Severity is *high* where the macro would
-return wrong data, *medium* where a limit or a figure is at risk, and *low* for the record.
+first review gave DR-1 to DR-9, a second review of the plan gave its cases 1 to 3 (S-1 to S-3
+here), and the review of the first whole macro gave R-1 to R-7. Severity is *high* where the
+macro would return wrong data, *medium* where a limit or a figure is at risk, and *low* for
+the record.
 
 Figures name their run and their source: **sch** is the schematic, **ext** the drawn column
 extracted (bit 15, capacitance only) with 15 schematic columns, **model** the timed model.
