@@ -52,6 +52,14 @@ complement of the next value from 0.3 ns after each rising edge until 1.5 ns bef
 | VDDA | equal to VDD in operation; the retention figure is for VDDA lowered with the clock stopped |
 | temperature | -40 to 85 C |
 
+## Layout
+
+One column (bit 15) is drawn: 4.55 um wide and 55.47 um tall, 252.4 um2, which is 15.8 um2 a
+bit (`signoff run signoff/column.toml`, DRC and LVS clean). Its bitcell tile is 4.55 by 2.70 um.
+WBL, RBL, VSS and VDDA run down the column on met2, each row's WWL, FB and RWL cross it on
+met1, and the periphery's controls (DL, WDEN, WPRE_B, PRE_B, SAE) cross it on met3, so that
+columns placed side by side join them. Q leaves at the bottom edge on met2.
+
 ## Blocks
 
 The macro is built from these blocks, one SPICE subcircuit a file in `cells/`.

@@ -196,6 +196,20 @@ Attempts at a missed limit or budget are recorded under "Attempts at missed limi
 - Fix: the bench sweeps the column's own sense through a forcing resistor (1 TOhm in the
   transient, 1 mOhm in the DC sweep). The trip is unchanged (1.085 V at ff, 0.758 V at fs).
 
+## The drawn column
+
+`layout/column.tcl` draws the column in about 2 s (`make layout`). From the CI run's
+`signoff run signoff/column.toml` (SIGNOFF PASS): DRC clean in the kit's KLayout deck and in
+Magic's full rules, LVS matched (155 devices, 59 ports), and `column.area_um2` = 252.37, that
+is 4.55 um by 55.47 um, or 15.8 um2 a bit. The bitcell tile is 4.55 by 2.70 um (12.3 um2) and
+the periphery 4.55 by 11.77 um.
+
+### Layout fault
+`tests/faults/column_rbl_via.patch` leaves out of `layout/column.tcl` the via that joins RBL's
+met2 to the met1 of the precharge and keeper drains, a slip that leaves RBL without its
+precharge. Planted in a copy and rebuilt with `make -B layout`, it is caught by the lvs check
+(signoff's faults check: 1 of 1 passed in the CI run, 4 s).
+
 ## Figures of the first cut
 
 These are superseded by README's results table: the corners, the periphery's PMOS and the
