@@ -1,9 +1,11 @@
 """Wire loads read from an extracted column."""
+from pathlib import Path
+
 import pytest
 
 import column_sch
 
-CASE = "tests/cases/column_extract_small.spice"
+CASE = Path(__file__).resolve().parent / "cases" / "column_extract_small.spice"
 
 
 def test_known_wiring():
