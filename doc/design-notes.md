@@ -148,6 +148,9 @@ Attempts at a missed limit or budget are recorded under "Attempts at missed limi
 - Fix: none needed for the rows (access 1.786 ns against 4.0). `cells/column_sch.spice` takes
   the extracted loads (tools/column_sch.py, `make column_sch`) and the dummy row takes 16 times
   one column's word-line share, so the schematic columns and ROWS_LOW see the drawn load.
+  Not done yet: the wpulse bench still carries the first cut's estimates (8 fF on each word line
+  of its row and 6 fF on WBL, against 24 and 10.9 fF drawn), so its figures in this landing
+  are with the lighter loads.
 
 ### Generator gate pads too wide for the tile
 - Seen: Magic's DRC (poly.2) on the first tile: the generator's 0.33 um poly pads came 0.20 um
