@@ -4,6 +4,7 @@
 #   make test       the project's tests (pytest)
 #   make column_sch regenerate cells/column_sch.spice from the drawn column's extraction
 #   make png        the column's layout as doc/column.png and doc/column_bottom.png
+#   make plots      the datasheet's curves (butterfly, access, write of a one) in doc/
 #   make clean      remove what make built
 
 IVERILOG ?= iverilog
@@ -17,7 +18,7 @@ CTRL_SEQ_SRC := ctrl/ctrl_seq.sv ctrl/ctrl_seq_cosim.sv
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_GDS := $(BUILD)/layout/column.gds
 
-.PHONY: all clean macro test stimulus layout column_sch png
+.PHONY: all clean macro test stimulus layout column_sch png plots
 
 all: $(BUILD)/ctrl_seq.vvp layout
 
@@ -51,6 +52,10 @@ png: $(COLUMN_GDS)
 	$(KLAYOUT_PYTHON) tools/layout_png.py $(COLUMN_GDS) doc/column.png
 	$(KLAYOUT_PYTHON) tools/layout_png.py $(COLUMN_GDS) doc/column_bottom.png --width 1000 --span -12 6
 
+# Redraw the datasheet's curves from fresh bench runs (about 10 min on one core)
+plots: all
+	$(PYTHON) tools/plots.py
+
 # The testbenches' stimulus files are generated from tools/pattern.py and committed.
 stimulus:
 	$(PYTHON) tools/pattern.py
@@ -63,3 +68,35 @@ test: all
 
 clean:
 	rm -rf $(BUILD)/ctrl_seq.vvp $(BUILD)/layout $(BUILD)/extracted $(BUILD)/column_sch.spice
+
+# controller
+#   make ctrl_reset   reset test in Icarus (prints unknown_outputs)
+#   make ctrl_bench   testbench on the timed model at tt (prints failures, reads_checked)
+#   make ctrl_flow    the OpenROAD flow and its timing and power (prints slack, route_violations, power_uw)
+.PHONY: ctrl_reset ctrl_bench ctrl_flow
+
+VVP        ?= vvp
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_SRC    := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+CTRL_SRC   := ctrl/ctrl.sv ctrl/ctrl_seq.sv ctrl/ctrl_time.sv
+CTRL_OUT   := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/ctrl)
+CTRL_ICARUS := $(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=
+MODEL_PARAMS ?= model/params/tt.txt
+
+# Run a testbench and require its figure line
+ctrl_reset:
+	@mkdir -p $(CTRL_OUT)
+	$(CTRL_ICARUS) -s ctrl_reset_tb -o $(CTRL_OUT)/ctrl_reset.vvp $(KIT_SRC) $(CTRL_SRC) benches/ctrl_reset_tb.sv
+	$(VVP) -n $(CTRL_OUT)/ctrl_reset.vvp > $(CTRL_OUT)/ctrl_reset.log; status=$$?; cat $(CTRL_OUT)/ctrl_reset.log; \
+	  test $$status -eq 0 && grep -q '^unknown_outputs = [0-9]' $(CTRL_OUT)/ctrl_reset.log
+
+ctrl_bench:
+	@mkdir -p $(CTRL_OUT)
+	$(CTRL_ICARUS) -s ctrl_bench_tb -o $(CTRL_OUT)/ctrl_bench.vvp $(KIT_SRC) $(CTRL_SRC) model/makeram_model.sv benches/ctrl_bench_tb.sv
+	$(VVP) -n $(CTRL_OUT)/ctrl_bench.vvp +makeram_params=$(MODEL_PARAMS) > $(CTRL_OUT)/ctrl_bench.log; status=$$?; \
+	  cat $(CTRL_OUT)/ctrl_bench.log; \
+	  test $$status -eq 0 && grep -q '^failures = [0-9]' $(CTRL_OUT)/ctrl_bench.log \
+	    && grep -q '^reads_checked = [0-9]' $(CTRL_OUT)/ctrl_bench.log
+
+ctrl_flow:
+	flow/ctrl_flow.sh

@@ -15,6 +15,7 @@ VVDDI vddi 0 {vdd}
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.sae) v(xdut.pre_b) v(xdut.wden) v(xdut.wpre_b) v(xdut.xcore.xcol15.so)
 + v(xdut.xcore.rwl0) v(xdut.xcore.wwl15) v(xdut.xcore.fb15)
++ v(xdut.xcore.rwl15) v(xdut.xcore.rbl15)
 .tran 50p {t_end}
 
 .control
@@ -49,6 +50,9 @@ print gap_wwl_fb_ns gap_fb_wden_ns gap_wden_wpre_ns
 set wr_singlescale
 set wr_vecnames
 wrdata q.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+
+* write bit 15's read path for tools/plots.py
+wrdata read15.dat v(clk) v(xdut.xcore.rwl0) v(xdut.xcore.rwl15) v(xdut.xcore.rbl15) v(xdut.xcore.xcol15.so) v(xdut.sae) v(q15)
 rusage all
 quit
 .endc

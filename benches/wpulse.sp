@@ -64,11 +64,13 @@ Cwbl wbl 0 6f  $ WBL wire over 16 cells
 Vwc wblc_s 0 PWL(0 0 0.5e-9 0 0.55e-9 {vdd})
 Xbwc wblc_s 0 0 vdd vdd wblc sky130_fd_sc_hd__buf_2
 XQA wblc wwl qc 0 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ copy of the cell's XMA
-XQN2 qbc qc 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy of XMN2
+XQN2A qbc qc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71  $ copy of XMN2A
+XQN2B 0 qc qbc 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71  $ copy of XMN2B
 XQP2 qbc qc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of XMP2
 
 * probe I2's trip: a copy of I2 with input and output joined
-XTN2 t2 t2 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy of XMN2
+XTN2A t2 t2 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71  $ copy of XMN2A
+XTN2B 0 t2 t2 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71  $ copy of XMN2B
 XTP2 t2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of XMP2
 
 * store 0 in the held cells

@@ -1,17 +1,4 @@
-// ctrl: the makeram access controller, one synthesisable top of two parts.
-//
-//   ctrl_seq   request flags and reset (runs in ngspice through d_cosim)
-//   ctrl_time  input latches, clock gates and the end-of-cycle gates, as kit
-//              cells (runs in ngspice as transistors, cells/ctrl_time.spice)
-//
-// Ports as cells/ctrl.spice (buses there are split, A3..A0, D0..D15):
-//   CLK EN WE A[3:0] D[15:0] RST_N   from the macro pins
-//   ROWS_LOW                         from the core's dummy row
-//   AL[3:0] DL[15:0]                 latched address and data to the core
-//   RWLEN WWLEN FBEN WDEN SAE        strobes, active high
-//   PRE_B WPRE_B                     RBL and WBL precharge, active low
-// EN, WE, A and D are taken at the rising edge of CLK; RST_N is asynchronous,
-// active low, and no strobe fires while it is low.
+// makeram access controller
 `timescale 1ns / 1ps
 
 module ctrl (

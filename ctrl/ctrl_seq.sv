@@ -1,20 +1,5 @@
-// ctrl_seq: request flags of the makeram access controller.
-//
-// The sequential part of ctrl that carries no timing of its own: it settles
-// within the cycle and in ngspice runs through d_cosim (wrapper ctrl_seq_cosim).
-//
-//   CLK    in   clock from the macro pin (rising edge starts a cycle)
-//   EN     in   access enable, taken at the rising edge (active high)
-//   WE     in   1 = write, 0 = read, taken at the rising edge
-//   RST_N  in   asynchronous reset, active low
-//   RD_REQ out  EN & ~WE & ready: read request, sampled by the read clock gate
-//   WR_REQ out  EN &  WE & ready: write request, sampled by the write clock gate
-//
-// ready is cleared at once by RST_N low and set again at the first rising CLK
-// edge with RST_N high (synchronous release): the cycle of that edge fires no
-// strobe, because the clock gates in ctrl_time closed on the same edge.
-// EN and WE change 0.3 ns after a rising edge; RD_REQ and WR_REQ follow them
-// combinationally and are held in the clock gates' latches at the next edge.
+// Request flags and reset
+
 // Precision 1 ns: ngspice's Icarus shim counts time in ticks of the simulation's precision
 // and reports an error whenever the analog solver steps back by more than one tick after
 // Icarus has advanced (a rejected step); with 1 ps ticks that happened at sf. The logic here
@@ -32,11 +17,14 @@ module ctrl_seq (
 
   logic ready;
 
+  // Release on the first rise with RST_N high. That edge fires no strobe, as the clock
+  // gates in ctrl_time closed on it with the requests still low.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) ready <= 1'b0;
     else        ready <= 1'b1;
   end
 
+  // Requests follow EN and WE and are held in the clock gates at the next rise
   assign RD_REQ = EN & ~WE & ready;
   assign WR_REQ = EN &  WE & ready;
 

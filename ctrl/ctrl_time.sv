@@ -1,31 +1,4 @@
-// ctrl_time: the timed part of the makeram access controller, as kit cells
-// (sky130_fd_sc_hd) instantiated by name. Structural and synthesisable; in
-// ngspice the same instances run as the kit's transistor netlists from
-// cells/ctrl_time.spice (tests/test_ctrl_time.py holds the two equal).
-//
-//   CLK       in   clock from the macro pin
-//   RD_REQ    in   read request from ctrl_seq, settled while CLK is low
-//   WR_REQ    in   write request from ctrl_seq, settled while CLK is low
-//   A[3:0]    in   address pins          -> AL[3:0] (latched, to the predecoders)
-//   D[15:0]   in   write data pins       -> DL[15:0] (latched, to the write drivers)
-//   ROWS_LOW  in   high when the core's dummy row has its word lines low
-//   RWLEN     out  read word-line enable, high for CLK's high phase of a read
-//   WWLEN     out  write word-line enable, high for CLK's high phase of a write
-//   FBEN      out  feedback-cut enable, high for CLK's high phase of a write
-//   WDEN      out  write-driver enable: high from the write's rising edge until
-//                  ROWS_LOW is high after the falling edge
-//   SAE       out  output-latch enable, high for CLK's high phase of a read;
-//                  falls on the undelayed clock fall (clock gate, then buffer)
-//   PRE_B     out  RBL precharge, active low: low only while CLK is low,
-//                  ROWS_LOW is high and WDEN is low
-//   WPRE_B    out  WBL precharge, active low, same condition as PRE_B
-//
-// End of cycle: SAE and the enables fall with CLK; the rows fall, ROWS_LOW
-// rises; WDEN falls; PRE_B and WPRE_B fall; then lopen rises and the input
-// latches open. At the rising edge lopen falls one gate after CLK, PRE_B and
-// WPRE_B rise two gates after it, while the strobes pass a clock gate and a
-// buffer (four).
-// Data polarity: AL = A, DL = D (non-inverting latches).
+// Controller timing in kit cells
 `timescale 1ns / 1ps
 
 module ctrl_time (

@@ -4,7 +4,8 @@ Design review
 Every finding of makeram's design reviews, with its failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it, with that run's result. The plan's
 first review gave DR-1 to DR-9, a second review of the plan gave its cases 1 to 3 (S-1 to S-3
-here), and the review of the first whole macro gave R-1 to R-7. Severity is *high* where the
+here), the review of the first whole macro gave R-1 to R-7, and the work on the model, the
+controller's flow and the faults gave R-8 to R-12. Severity is *high* where the
 macro would return wrong data, *medium* where a limit or a figure is at risk, and *low* for
 the record.
 
@@ -116,10 +117,11 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
    * - S-3
      - The model's write pulse has no extracted figure to be compared with.
      - medium
-     - The model's command bench is to search the shortest WWL pulse on a cell of the extracted
-       column and use it only as the reference.
-     - None yet: the model is not built (``signoff/pending``, key ``model``).
-     - Open.
+     - The model's command bench searches the shortest WWL pulse on row 15 of the extracted
+       column (``ref_t_wpulse_ns``) and uses it only as the reference; the model's parameter
+       comes from the schematic cell's block run.
+     - model bench at every corner (CI).
+     - Done; figures in README (model_write_pulse).
    * - R-1
      - The locked corners named the skews by the usual convention; the kit's fs is slow NMOS and
        fast PMOS, so the cold low-supply write of a one was never run.
@@ -182,3 +184,51 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - One folder ``doc/``, this one table, and a source column in every results table.
      - Reading README.md and doc/.
      - Done.
+   * - R-8
+     - The schematic's I2 pull-down was one 0.84 um device, the drawn cell two 0.42 um fingers,
+       which the kit's width-binned models make weaker: the write of a one was about 30 %
+       slower on the drawn cell than any schematic figure said, and the model's write pulse
+       missed the extracted cell by 27 to 80 %.
+     - high
+     - The schematic as drawn (XMN2A, XMN2B), and every NMOS of the cell nfet_01v8_lvt under one
+       implant over the tile's N row, which restored the write (the fingers alone gave mean +
+       4 sigma of 4.52 ns at fs 1.6 V -40 C and 2.81 ns at ss -40 C, sch, 30 samples).
+     - wpulse at ss and fs (30 samples), snm, rbl, standby; the model bench's
+       ``wpulse_error_pct`` against a search on the extracted cell, at every corner (CI).
+     - After the fix (``signoff sim``): fs 1.6 V -40 C t_wpulse_ns 0.50..0.87 ns over 30
+       samples (sch); model against extracted cell at fs 0.06 % (1.016 against 1.015 ns); hold
+       SNM at ff 1.6 V 85 C mean 517.2, sigma 10.8 mV (sch). CI figures: README.
+   * - R-9
+     - The routed controller has about 20 hold-delay cells ahead of its input latches, which the
+       transistor netlist that ngspice runs (cells/ctrl_time.spice) does not have. The slow
+       Liberty puts the latches' closing 0.34 to 0.36 ns after CLK, against the pins' 0.3 ns
+       hold.
+     - medium
+     - None in this issue. The flow repairs hold with those cells; in ngspice the macro bench
+       drives junk on every input from 0.3 ns after each edge (through the harness's buffers)
+       and reads 512 bits at every corner.
+     - ctrl_flow (hold slack at slow and fast Liberty); macro bench at every corner (CI).
+     - Open: an ngspice test with the inputs changing exactly 0.3 ns after CLK at the macro's
+       pins, at ss and ff, has not been run.
+   * - R-10
+     - The SDC's clock-to-strobe bound is 1.2 ns, not the 0.5 ns of the access budget: the slow
+       Liberty gives 0.99 to 1.07 ns where the kit's transistor netlists at ss give about 0.53 ns.
+     - low
+     - The bound stands at 1.2 ns; the access budget's figure is the ngspice one.
+     - ctrl_flow (setup slack), access bench (CI).
+     - Met at 1.2 ns in ctrl_flow; read access from the access bench, CI figures in README.
+   * - R-11
+     - ``wpulse.write_margin_mv`` is measured on copies of the cell's access device and I2
+       written into benches/wpulse.sp, so a slip in cells/bitcell.spice never moves the write
+       margin rows, and the copies must follow the cell by hand.
+     - medium
+     - The copies follow the cell's change of R-8 (two lvt fingers). No check holds them equal.
+     - Reading benches/wpulse.sp against cells/bitcell.spice.
+     - Open.
+   * - R-12
+     - A mismatch sample that cannot be written with the full 4.5 ns pulse stops the wpulse run
+       with an error, so the rows report "not measured" rather than a failing figure.
+     - low
+     - None: a run that is not measured fails its rows in signoff, so it is not a pass.
+     - wpulse (CI).
+     - Open; no sample of the CI run is unwritable.

@@ -96,8 +96,8 @@ proc tile_devices {} {
     tile_device tile_mna sky130_fd_pr__nfet_01v8_lvt \
         [concat $common {w 0.6 l 0.5 topc 0 botc 1 polycov 50}]
 
-    # N1, F, N2 fingers, R2, R1
-    tile_device tile_mn sky130_fd_pr__nfet_01v8 \
+    # N1, F, N2 fingers, R2, R1, all lvt under one implant
+    tile_device tile_mn sky130_fd_pr__nfet_01v8_lvt \
         [concat $common {w 0.42 l 0.15 topc 0 botc 0}]
 
     # P1, P2
@@ -113,8 +113,8 @@ proc tile_draw {} {
     set prow $tile_prow
 
     # Place the devices
-    # XMN2 (0.84/0.15) is two 0.42 fingers around qb, so the whole N row is 0.42 wide and shares
-    # every junction; netgen merges the fingers into one 0.84 device. The access device's
+    # XMN2 is two 0.42 fingers around qb (XMN2A, XMN2B), so the whole N row is 0.42 wide and
+    # shares every junction. The access device's
     # extra 0.18 of width hangs below the row, to keep it 0.34 from the n-well.
     tile_place tile_mna $tile_x(a) [expr {$nrow - 0.18}]
     foreach device {n1 f n2a n2b r2 r1} {

@@ -167,9 +167,11 @@ Attempts at a missed limit or budget are recorded under "Attempts at missed limi
   into the gate.
 
 ### XMN2 drawn as two fingers
-- XMN2 (0.84/0.15) is two 0.42/0.15 fingers around qb, so the whole N row is 0.42 wide and
-  every junction is shared. LVS merges the fingers; the extracted netlist keeps two devices,
-  so on bit 15 each finger draws its own mismatch.
+- XMN2 is two 0.42/0.15 fingers around qb, so the whole N row is 0.42 wide and every junction
+  is shared. LVS merges the fingers; the extracted netlist keeps two devices, so on bit 15
+  each finger draws its own mismatch. The schematic first had one 0.84 device, which the
+  kit's width-binned models make stronger than the two fingers (see "The drawn I2 pull-down"
+  below, R-8).
 
 ### The device generators ignore the box
 - Seen: in the periphery, every generated device landed at the origin whatever the box.
@@ -212,6 +214,69 @@ the periphery 4.55 by 11.77 um.
 met2 to the met1 of the precharge and keeper drains, a slip that leaves RBL without its
 precharge. Planted in a copy and rebuilt with `make -B layout`, it is caught by the lvs check
 (signoff's faults check: 1 of 1 passed in the CI run, 4 s).
+
+## The timed model, the controller and the faults
+
+### The model's write pulse missed the extracted cell by 27 to 80 %
+- Seen: the model bench's first runs gave model_t_wpulse_ns against ref_t_wpulse_ns (a search
+  on row 15 of the extracted column) of 1.20 against 1.73 ns at ss, 1.39 against 2.38 at fs,
+  and at tt, ff and sf the model's figure did not follow its own parameter (0.427 against
+  0.332 at tt). Access agreed within 2.5 % at every corner.
+- Cause 1: the schematic cell of the block run had no load on its own nets, while the drawn
+  cell has about 1 fF on q and on qb and 0.22 fF between them. With them added the block run
+  went from 0.91 to 1.20 ns at ss.
+- Fix 1: the block run's cell is the schematic bitcell with the capacitors that the extracted
+  netlist gives row 15's own nets and its share of the row lines (read at run time).
+- Cause 2: see the next note.
+- Cause 3: the model swallowed a word-line pulse whenever the clock fell before the word line
+  had risen, so it could not make a pulse shorter than WWL's fall delay; and the search shortened
+  the clock's high phase, which also moves ROWS_LOW and WDEN.
+- Fix 3: each delayed line keeps both edges unless the later one arrives first, and the write
+  pulse is searched on the model's core alone, its strobes held as the cell's block run holds
+  them (model/makeram_model_tb.sv). tests/test_model.py checks a pulse shorter than the fall
+  delay.
+
+### The drawn I2 pull-down (R-8)
+- Seen: with XMN2 written as the two drawn fingers, the schematic block run matched the
+  extracted cell within 0.2 % at every corner, and the write of a one slowed. At fs, 1.6 V,
+  -40 C (wpulse bench, 30 samples, sch) t_wpulse_ns had mean 1.640 and sigma 0.719 ns, so mean
+  + 4 sigma was 4.52 ns against the project's 3.0 ns; at ss -40 C, mean 1.133 and sigma 0.421,
+  or 2.81 ns against the locked 3.0 ns.
+- Cause: the kit's models are binned by width, and a 0.42 um finger carries less current a
+  micron than a 0.84 um device, so I2 pulled qb down more slowly through its low overdrive.
+- Tried, nominal t_wpulse1_ns at fs 1.6 V -40 C (wpulse bench, sch; 1.528 ns with the fingers):
+  fingers 0.5 um wide 1.179; three fingers 1.411; access 0.84 um wide 1.423; P1 at L 0.35 1.415;
+  P2 as pfet_01v8_hvt 1.540; P1 and P2 hvt 1.648; the fingers as nfet_01v8_lvt 0.612; every
+  NMOS of the cell lvt 0.613.
+- Fix: every NMOS of the cell is nfet_01v8_lvt, under one implant over the tile's N row (an
+  implant edge between gates 0.44 um apart cannot meet the lvtn enclosure and spacing rules, so
+  lvt fingers alone would have moved the tile). The tile is otherwise unchanged; DRC and LVS
+  pass. After it, at fs 1.6 V -40 C over 30 samples t_wpulse_ns ran from 0.50 to 0.87 ns; at ff
+  1.6 V 85 C hold SNM was mean 517.2, sigma 10.8 mV (nominal 566 before, 524 after); rbl margin
+  at ff 853 mV (schematic column); standby at ff 0.125 uA (0.076 before); read access at ss
+  -40 C 1.624 ns (1.786 before). Each from one `signoff sim` run; CI's figures are in README.
+
+### The planted bitcell fault at its first row
+- Seen: the swapped-net fault (FB device's gate on RWL) took hold SNM at ff 1.6 V 85 C to a
+  mean of 155.8 mV with the nfet_01v8 cell, but to 244.2 mV with the lvt cell: no longer a
+  catch at that row.
+- Fix: the fault names hold_snm_mean_ss_85C, where the faulty cell gives a mean of 162.0 mV
+  over 30 samples (nominal 163; ss -40 C 318, ff -40 C 259).
+
+### The controller's clock tree and hold at the slow Liberty
+- Seen: the flow's clock-tree builder (TritonCTS) crashed on the clock inverter that drives
+  the WPRE_B port alone (a net with no input pin). After a fix of the SDC's clock sense at the
+  precharge gate, hold at the input latches was still -0.05 ns at ss_n40C_1v60 (-0.02 ns routed):
+  the latches close 0.34 to 0.36 ns after CLK, and the pins may change 0.3 ns after it.
+- Fix: no clock tree is built (CLK drives six cells and is timed with propagated clocks on
+  the routed wires); the latches are left free to the resizer and a hold repair after placement
+  puts about 20 delay cells ahead of them. The other ctrl_time cells stay as drawn in
+  cells/ctrl_time.spice (R-9).
+
+### The clock-to-strobe bound
+- The slow Liberty puts CLK to RWLEN, WWLEN, FBEN and SAE at 0.99 to 1.07 ns, where the kit's
+  transistor netlists at ss give about 0.53 ns (ctrl_time in ngspice). The SDC bounds it at
+  1.2 ns (R-10). The access budget's 0.5 ns for this step is an ngspice figure.
 
 ## Figures of the first cut
 
