@@ -80,12 +80,13 @@ XTP2 t2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 .control
 set tstep = 50p
 set nrep = 14
-set nlast = 17
+set nlast = 20
 set lo1 = 0
 set hi1 = 4.5e-9
 set lo0 = 0
 set hi0 = 4.5e-9
 let res = 4.5e-9/8192
+let grow = 1
 
 * search both widths: run 0 at the full pulse, runs 1 to 13 bisect, the last runs confirm
 let k = 0
@@ -148,15 +149,17 @@ while k le $nlast
       echo "ERROR: run $kk: a write still fails at widths $tw1s (1) and $tw0s (0)"
       quit 1
     end
-    * A width at the very edge of passing may fail on confirmation: widen it by one step.
+    * A width at the very edge of passing may fail on confirmation, as the other write's
+    * width moves the time steps: widen it by 1, 2, 4 ... steps (up to 35 ps in all).
     if p1 eq 0
-      let h1 = $hi1 + res
+      let h1 = $hi1 + res*grow
       set hi1 = "$&h1"
     end
     if p0 eq 0
-      let h0 = $hi0 + res
+      let h0 = $hi0 + res*grow
       set hi0 = "$&h0"
     end
+    let grow = 2*grow
   end
   let k = k + 1
 end
