@@ -31,10 +31,10 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        once the dummy row reports its far-end lines low (ROWS_LOW), then precharge.
      - Macro bench at every corner (CI), access bench at ss -40 and 85 C: gaps at bit 15.
      - Holds at every corner (CI run, ext, macro bench, write of word 0; ns, WWL low to FB high /
-       FB high to WDEN low / WDEN low to WPRE_B low): tt 0.238 / 0.691 / 0.333; ss 0.431 / 1.234
-       / 0.661; ff 0.166 / 0.511 / 0.249; fs 0.270 / 0.948 / 0.457; sf 0.244 / 0.568 / 0.292.
-       Access bench, write of word 15: ss -40 C 0.440 / 1.166 / 0.672; ss 85 C 0.336 / 1.026 /
-       0.541. Smallest 166 ps, over the 50 ps budget; bits_ok 512 at each corner.
+       FB high to WDEN low / WDEN low to WPRE_B low): tt 0.236 / 0.691 / 0.334; ss 0.422 / 1.171
+       / 0.673; ff 0.164 / 0.513 / 0.249; fs 0.266 / 0.952 / 0.457; sf 0.241 / 0.570 / 0.292.
+       Access bench, write of word 15: ss -40 C 0.432 / 1.128 / 0.672; ss 85 C 0.334 / 1.020 /
+       0.540. Smallest 164 ps, over the 50 ps budget; bits_ok 512 at each corner.
    * - DR-2
      - Address and data latches reopen on the edge that ends the strobes, so a new address
        glitches its row during a write.
@@ -48,16 +48,16 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - high
      - SAE falls on the undelayed clock; precharge waits for ROWS_LOW.
      - Access bench: ``latch_margin_ns`` (SAE low to bit 15's SO moving), ``gap_sae_rwl_ns``.
-     - Holds (CI run, ext): latch_margin_ns 2.090 (ss -40 C) and 1.929 (ss 85 C). SAE low to RWL
-       low, macro bench: tt 0.192, ss 0.296, ff 0.148, fs 0.237, sf 0.181 ns; RWL low to PRE_B
-       low: 0.641, 1.179, 0.472, 0.870, 0.571 ns.
+     - Holds (CI run, ext): latch_margin_ns 2.066 (ss -40 C) and 1.912 (ss 85 C). SAE low to RWL
+       low, macro bench: tt 0.190, ss 0.293, ff 0.147, fs 0.235, sf 0.179 ns; RWL low to PRE_B
+       low: 0.645, 1.178, 0.472, 0.868, 0.569 ns.
    * - DR-4
      - The read path inverts the data: every bit fails while the access probe still sees edges.
      - high
      - The output latch inverts (Q = not SO).
      - Macro bench ``bits_ok``.
-     - Holds: bits_ok 512 at all five corners (CI run, ext); the rbl bench at ff reads Q = 1.95 V
-       after a stored 1 and 2.5 uV after a stored 0.
+     - Holds: bits_ok 512 at all five corners (CI run, ext); the model bench's address-in-data
+       pattern reads every word back through the model at every corner (pattern_errors 0).
    * - DR-5
      - Hold-SNM rows at fast could measure the cell at 1.95 V.
      - medium
@@ -67,21 +67,23 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
    * - DR-6
      - A one may not pass the NMOS high enough at slow NMOS, cold, 1.6 V.
      - high
-     - Access device nfet_01v8_lvt 0.6/0.5 (the kit's lvt threshold falls as L grows).
+     - Access device nfet_01v8_lvt 0.6/0.5 (the kit's lvt threshold falls as L grows); since
+       R-8 every NMOS of the cell is lvt.
      - wpulse ``write_margin_mv``; the project's rows at fs 1.6 V -40 C (30 samples).
      - Holds, 30 samples each (CI run, sch; Q level and I2 trip as min..max; margin as mean,
-       sigma, mean - 4 sigma): ss -40 C Q 0.948..0.988 V, trip 0.602..0.665 V, margin
-       301..371 mV; fs 1.6 V -40 C Q 0.934..0.975 V, trip 0.662..0.725 V, 267.5, 15.9,
-       203.9 mV, over the 100 mV budget.
+       sigma, mean - 4 sigma): ss -40 C Q 0.939..0.988 V, trip 0.595..0.629 V, margin
+       334..385 mV; fs 1.6 V -40 C Q 0.925..0.975 V, trip 0.659..0.693 V, 281.4, 12.9,
+       229.7 mV, over the 100 mV budget.
    * - DR-7
      - Hold SNM at fast and hot pays for the low I2 trip that the write needs.
      - medium
-     - I2 skewed low but inside its window (N 0.84/0.15 against P 0.42/0.5).
+     - I2 skewed low but inside its window (N two lvt fingers 0.42/0.15 against P 0.42/0.5).
      - snm prints ``i2_trip_v`` at each condition (30 samples each in CI).
      - Holds at the rows' conditions, 1.6 V, 30 samples each (CI run, sch): I2 trip ss -40 C
-       0.579..0.660 V, ss 85 C 0.592..0.682 V, ff -40 C 0.555..0.635 V, ff 85 C 0.568..0.660 V;
-       hold SNM mean - 4 sigma 535.1, 531.1, 498.7, 491.4 mV. At the crossing sf 1.6 V -40 C
-       the lowest sample's trip is 0.496 V with an SNM of 466 mV (design notes, crossings).
+       0.580..0.629 V, ss 85 C 0.594..0.646 V, ff -40 C 0.517..0.567 V, ff 85 C 0.517..0.570 V;
+       hold SNM mean - 4 sigma 546.8, 547.9, 486.6, 474.0 mV. At the crossing sf 1.6 V -40 C
+       the nominal trip is 0.487 V with an SNM of 469.6 mV, and 30 samples give a mean of 463.1
+       and a sigma of 10.4 mV (``signoff sim``, design notes, crossings).
    * - DR-8
      - The 4-sigma goals paired a worst mean and a worst sigma from different conditions.
      - medium
@@ -94,16 +96,17 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - A CPU-time budget for each bench, one ngspice session a write search, ``xtrtol=7``,
        KLU and a coarse print step in the macro-level decks.
      - CI run time; bench run times.
-     - The CI run took 36.0 minutes in all, its makeram spec group 2023 s on 8 cores (the first
-       cut's took 1114 s with the macro at tt alone). The macro run is the critical path
-       (R-6).
+     - The CI run took 40.0 minutes in all, its makeram spec group 1967 s on 8 cores (the
+       last landing's 2023 s, the first cut's 1114 s with the macro at tt alone). The macro run
+       is the critical path (R-6); the model bench runs 9.4 to 9.7 min a corner against its
+       5 min budget (``signoff/pending``, ``budget:model-time``).
    * - S-1
      - A one is never written with mismatch at slow NMOS and fast PMOS, cold, and no row held it.
      - high
      - The project's write-margin rows at the kit's fs process, 1.6 V, -40 C (mean - 4 sigma
        at least 100 mV).
      - wpulse, fs 1.6 V -40 C, 30 samples (CI).
-     - Met (CI run, sch): mean 267.5 mV, sigma 15.9 mV, mean - 4 sigma 203.9 mV.
+     - Met (CI run, sch): mean 281.4 mV, sigma 12.9 mV, mean - 4 sigma 229.7 mV.
    * - S-2
      - An address that meets the latch's setup can still pulse the old row's word line; the
        bench changed its inputs 9.7 ns before each edge.
@@ -112,8 +115,8 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        outside that window.
      - Macro bench at every corner (CI).
      - Holds: bits_ok 512 at all five corners (CI run, ext). The datasheet gives setup and hold
-       (doc/datasheet.md); the controller's SDC is still to come (``signoff/pending``,
-       ``ctrl-flow``).
+       (doc/datasheet.md), and the controller's SDC (flow/constraint.sdc) carries them: hold
+       slack 0.287 ns at the fast Liberty (CI run, routed; see R-9).
    * - S-3
      - The model's write pulse has no extracted figure to be compared with.
      - medium
@@ -138,7 +141,8 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - The bench writes the 15 rows one at a time, as the macro would.
      - rbl at fs 1.6 V -40 C and sf 1.95 V 85 C (``signoff sim``), ff (CI).
      - Valid at every condition run (ext): margin_mv 834.5 at fs 1.6 V -40 C, 941.9 at sf 1.95 V
-       85 C (``signoff sim``), 855.2 at ff (CI run); both reads return the stored value.
+       85 C (``signoff sim``, before R-8), 855.2 at ff (CI run); both reads return the stored
+       value.
    * - R-3
      - The documents said that CI judged function_corners at tt alone, while the CI run had run
        the macro bench at all five corners.
@@ -154,10 +158,11 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        rows at fs 1.6 V -40 C beside the locked rows at ss.
      - Access and macro benches (ext); wpulse at fs, 30 samples (CI).
      - Gaps on the extracted bit 15 at every corner: see DR-1 (smallest WWL low to FB high
-       166 ps, ff), and at the six crossings (design notes): access bench smallest 137 ps (ext),
-       decoder bench WWL low to FB high 73 ps at fs 1.95 V 85 C (sch). Write pulse at fs
-       1.6 V -40 C, 30 samples (CI run, sch): mean 0.900 ns, sigma 0.223 ns, mean + 4 sigma
-       1.794 ns, met; t_wpulse1 0.627..1.794 ns, t_wpulse0 0.239..0.273 ns.
+       164 ps, ff), and at the six crossings before R-8 (design notes): access bench smallest
+       137 ps (ext), decoder bench WWL low to FB high 73 ps at fs 1.95 V 85 C (sch). Write pulse
+       at fs 1.6 V -40 C, 30 samples (CI run, sch): mean 0.617 ns, sigma 0.100 ns, mean + 4
+       sigma 1.016 ns, met; t_wpulse1 0.495..0.866 ns, t_wpulse0 0.224..0.256 ns (0.900, 0.223
+       and 1.794 ns before R-8).
    * - R-5
      - The column periphery, not the array, set the standby current (3.30 of 3.32 uA at ff).
      - medium
@@ -165,8 +170,8 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        XMP3, XMP4, XMP5, XMP7).
      - standby at ff, before and after (``signoff sim``, sch).
      - Standby at ff: 3.32 uA before (first cut, sch), 0.064 uA after (sch) and 0.076 uA with
-       the drawn column as bit 15 (CI run, ext). Cost: read access at ss -40 C 1.316 to 1.454 ns
-       (sch).
+       the drawn column as bit 15 (last landing's CI run, ext); 0.129 uA with the lvt cell of
+       R-8 (this CI run, ext). Cost: read access at ss -40 C 1.316 to 1.454 ns (sch).
    * - R-6
      - CI time rests on one long macro run, which the extracted column would lengthen.
      - medium
@@ -174,10 +179,10 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        coarser step limit was tried and rejected, as it moved a gap by 30 ps (design notes,
        attempts).
      - CI run time; macro run time a corner.
-     - Not met: each macro run took 19.4 to 19.7 minutes in the CI run, against the 15 minute
-       budget, with bit 15 extracted (25.3 minutes at sf before the fix). CI took 36.0 minutes in
-       all, its makeram spec group 2023 s, under the 120 minute limit but over the 30 minutes
-       aimed at. Open.
+     - Not met: each macro run took 18.5 to 19.3 minutes of analysis in this CI run (19.4 to
+       19.7 in the last landing's), against the 15 minute budget, with bit 15 extracted (25.3
+       minutes at sf before the fix). CI took 40.0 minutes in all, its makeram spec group
+       1967 s, under the 120 minute limit but over the 30 minutes aimed at. Open.
    * - R-7
      - The review record and the results were spread over two folders and unlabelled by source.
      - low

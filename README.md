@@ -6,14 +6,19 @@ per 100 MHz clock, read access of at most 4.0 ns at the worst corner, 1.6 to 1.9
 85 C, no trim. Its bitcell is a single-ended 8T cell with a feedback-cutting (FB) transistor:
 during a write FB opens the latch loop, so the one write bitline drives Q through a wide
 nfet_01v8_lvt access device without fighting the opposite inverter; reads go through a
-decoupled two-NMOS stack onto a separate read bitline.
+decoupled two-NMOS stack onto a separate read bitline. Every NMOS of the cell is
+nfet_01v8_lvt, under one implant over the tile's N row.
 
 Every analog block is transistors (hand-written SPICE in `cells/`), the controller's timing is
 the kit's standard cells at transistor level, and its request flags are SystemVerilog through
 ngspice's d_cosim. One column, bit 15, is drawn from the kit's device generators
 (`layout/column.tcl`), passes DRC and LVS, and its extracted netlist (capacitance only) stands
 in bit 15 of every macro-level testbench beside 15 schematic columns that carry the drawn
-column's wire loads. There is no timed model yet.
+column's wire loads. A timed SystemVerilog model (`model/makeram_model.sv`) serves a
+processor's simulations: its controller half is the controller's own RTL, and its core half
+answers the strobes with delays and leakage taken from block runs on transistors at each corner.
+The controller also goes through the stock OpenROAD flow on sky130_fd_sc_hd (`flow/`). The
+datasheet, written as a user guide, is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -35,47 +40,64 @@ output latch inverts, Q=1. Inputs are valid from 1.5 ns before the rising edge (
 
 ## Results
 
-The figures below are those of the CI run (`.ci/run` on a clean clone of b8a5ea9, with an
-empty HOME, 36.0 minutes in all): `signoff run signoff/column.toml` ended SIGNOFF PASS and
-`signoff run signoff/makeram.toml` SIGNOFF OPEN, every failing item being on
-`signoff/pending`. The makeram spec group took 2023 s on 8 cores; each macro run took 19.4 to
-19.7 minutes. signoff prints these rows as "met on the schematic" because the other blocks are
+The figures below are those of the CI run (`.ci/run` on a clean clone of 5ed6462, with an
+empty HOME, 40.0 minutes in all): `signoff run signoff/column.toml` ended SIGNOFF PASS and
+`signoff run signoff/makeram.toml` SIGNOFF PASS. The makeram spec group took 1967 s on 8
+cores. signoff prints these rows as "met on the schematic" because the other blocks are
 schematics; its run folders hold the extracted column (`netlists/column.spice`, "extracted by
-Magic"). The commits after that run change only README.md, doc/ and a comment in
-signoff/column.toml. The source column says what was simulated: **ext** is the macro with the
-drawn column extracted (capacitance only) as bit 15 and 15 schematic columns with its wire
-loads; **sch** is a schematic block bench. The corners are the locked file's: tt 1.8 V 27 C;
-ss and fs 1.6 V -40 C; ff and sf 1.95 V 85 C. In this kit fs is slow NMOS and fast PMOS, and
-sf the reverse. Sigma rows are over 30 mismatch samples.
+Magic"). The source column says what was simulated: **ext** is the macro with the drawn column
+extracted (capacitance only) as bit 15 and 15 schematic columns with its wire loads; **sch** is
+a schematic block bench; **model** is the timed model against the same corner's transistors.
+The corners are the locked file's: tt 1.8 V 27 C; ss and fs 1.6 V -40 C; ff and sf 1.95 V
+85 C. In this kit fs is slow NMOS and fast PMOS, and sf the reverse. Sigma rows are over 30
+mismatch samples.
 
 | row | limit | condition | figure | source | status |
 |---|---|---|---|---|---|
 | function_tt | bits_ok 512 | tt | 512 | ext | met |
 | function_corners | bits_ok 512 | tt, ss, ff, fs, sf | 512 at each | ext | met |
-| read_access | at most 4.0 ns | ss -40 C, ss 85 C | 1.786, 1.746 ns | ext | met |
-| read_access_stretch | at most 2.5 ns | ss -40 C, ss 85 C | 1.786, 1.746 ns | ext | met |
-| write_pulse ss -40 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V -40 C | mean 0.749, sigma 0.150: 1.351 ns | sch | met |
-| write_pulse ss 85 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V 85 C | mean 0.425, sigma 0.045: 0.606 ns | sch | met |
-| hold_snm ss -40 C | mean - 4 sigma at least 200 mV | ss 1.6 V -40 C | mean 602.4, sigma 16.8: 535.1 mV | sch | met |
-| hold_snm ss 85 C | mean - 4 sigma at least 200 mV | ss 1.6 V 85 C | mean 605.3, sigma 18.5: 531.1 mV | sch | met |
-| hold_snm ff -40 C | mean - 4 sigma at least 200 mV | ff 1.6 V -40 C | mean 570.3, sigma 17.9: 498.7 mV | sch | met |
-| hold_snm ff 85 C | mean - 4 sigma at least 200 mV | ff 1.6 V 85 C | mean 568.5, sigma 19.3: 491.4 mV | sch | met |
+| read_access | at most 4.0 ns | ss -40 C, ss 85 C | 1.624, 1.592 ns | ext | met |
+| read_access_stretch | at most 2.5 ns | ss -40 C, ss 85 C | 1.624, 1.592 ns | ext | met |
+| write_pulse ss -40 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V -40 C | mean 0.503, sigma 0.067: 0.772 ns | sch | met |
+| write_pulse ss 85 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V 85 C | mean 0.359, sigma 0.025: 0.460 ns | sch | met |
+| hold_snm ss -40 C | mean - 4 sigma at least 200 mV | ss 1.6 V -40 C | mean 587.9, sigma 10.3: 546.8 mV | sch | met |
+| hold_snm ss 85 C | mean - 4 sigma at least 200 mV | ss 1.6 V 85 C | mean 590.4, sigma 10.6: 547.9 mV | sch | met |
+| hold_snm ff -40 C | mean - 4 sigma at least 200 mV | ff 1.6 V -40 C | mean 529.1, sigma 10.6: 486.6 mV | sch | met |
+| hold_snm ff 85 C | mean - 4 sigma at least 200 mV | ff 1.6 V 85 C | mean 517.2, sigma 10.8: 474.0 mV | sch | met |
 | rbl_margin | at least 250 mV | ff | 855.2 mV | ext | met |
-| standby_current | at most 5 uA | ff | 0.076 uA | ext | met |
-| macro_power | at most 500 uW | tt | 238.7 uW | ext | met |
+| standby_current | at most 5 uA | ff | 0.129 uA | ext | met |
+| macro_power | at most 500 uW | tt | 236.5 uW | ext | met |
 | retention_stretch | bits_ok 256 | tt, VDDA 1.0 V for 200 ns | 256 | ext | met |
-| model_access, model_write_pulse | at most 10 % | every corner | not built (the model) | model | pending |
-| ctrl_bench_*, ctrl_reset, ctrl_*_slack, ctrl_route, ctrl_power | (locked rows) | - | not built | - | pending |
-| write margin fs (project row) | mean - 4 sigma at least 100 mV | fs 1.6 V -40 C | mean 267.5, sigma 15.9: 203.9 mV | sch | met |
-| write pulse fs (project row) | mean + 4 sigma at most 3.0 ns | fs 1.6 V -40 C | mean 0.900, sigma 0.223: 1.794 ns | sch | met |
-| column_read0 (signoff/column.toml) | at most 1.5 ns | tt, ss, ff | 0.607, 0.995, 0.441 ns | ext, column alone | met |
+| model_access | at most 10 % | tt, ss, ff, fs, sf | 0.91, 0.85, 1.53, 0.30, 0.85 % | model against ext | met |
+| model_write_pulse | at most 10 % | tt, ss, ff, fs, sf | 0.19, 0.07, 0.38, 0.06, 1.96 % | model against ext | met |
+| ctrl_bench_failures, ctrl_bench_reads | 0 failures, at least 1000 reads | Icarus, model at tt | 0 of 1992 | model, RTL | met |
+| ctrl_reset | 0 unknown outputs | Icarus | 0 | RTL on the kit cells' Verilog | met |
+| ctrl_setup_slack, ctrl_hold_slack | at least 0 ns | ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5 % derate | setup 0.000 (latches borrow), hold 0.287 ns | routed | met |
+| ctrl_route | 0 violations | - | 0 | routed | met |
+| ctrl_power | at least 0.1 uW | tt_025C_1v80 Liberty, 100 MHz | 138.4 uW | routed | met |
+| write margin fs (project row) | mean - 4 sigma at least 100 mV | fs 1.6 V -40 C | mean 281.4, sigma 12.9: 229.7 mV | sch | met |
+| write pulse fs (project row) | mean + 4 sigma at most 3.0 ns | fs 1.6 V -40 C | mean 0.617, sigma 0.100: 1.016 ns | sch | met |
+| column_read0 (signoff/column.toml) | at most 1.5 ns | tt, ss, ff | 0.536, 0.849, 0.397 ns | ext, column alone | met |
+
+The model's rows compare its read access with the access sequence run on the macro at the same
+corner, and its shortest write pulse with a search on row 15 of the extracted column (model
+against reference, ns): access 0.998/1.007 (tt), 1.610/1.624 (ss), 0.766/0.778 (ff),
+1.285/1.289 (fs), 0.881/0.889 (sf); write pulse 0.285/0.284, 0.851/0.852, 0.191/0.190,
+1.016/1.015, 0.201/0.197. The four planted faults are caught (`signoff/makeram.toml` three,
+`signoff/column.toml` one). The controller's setup slack is zero because its input latches
+borrow time, which OpenSTA reports as zero slack at their D pins. Against the SDC's 1.2 ns bound
+from CLK to the strobes, FBEN and WWLEN keep 0.13 ns and SAE 0.21 ns at the slow Liberty (the
+flow's timing log in the CI run).
 
 The write margin is Q's level through the access device with the loop open, less I2's trip
 (`wpulse.write_margin_mv`). The end-of-cycle gaps at bit 15, measured on the extracted column,
-are in `doc/design_review.rst` (DR-1, DR-3, R-4); the smallest at any corner is 148 ps, SAE
-low to RWL low at ff.
-The crossings of supply, temperature and process outside the locked corners are in
-`doc/design-notes.md`. Not met or not built yet: `signoff/pending`.
+are in `doc/design_review.rst` (DR-1, DR-3, R-4); the smallest at any corner is 147 ps, SAE
+low to RWL low at ff. The crossings of supply, temperature and process outside the locked
+corners are in `doc/design-notes.md`. Open items (a budget missed by the macro bench and by the
+model bench, a crossing that signoff cannot run, a hold test not run) are on `signoff/pending`;
+each macro run took 18.5 to 19.3 minutes and each model bench run 9.4 to 9.7 minutes of ngspice.
+The commits after that run change only README.md, doc/ and `signoff/pending`, and add the
+model's parameter files of the other corners (`model/params/`).
 
 ## Layout
 
@@ -96,8 +118,9 @@ Both pictures come from `make png` (KLayout, `tools/layout_png.py`) on the GDS t
 
 The project needs these tools on the machine: `signoff`, the sign-off command (`signoff help`);
 ngspice 45 with XSPICE's d_cosim and Icarus Verilog 13 (its `ivlng` library); Magic, Netgen and
-KLayout; Python 3 with NumPy and pytest, and `$PYTHON_EXE` with the klayout module for the
-layout pictures; GNU make; the sky130A kit under `$PDK_ROOT`. Only a `signoff run` whose last
+KLayout; OpenROAD, Yosys and the OpenROAD flow scripts (`$FLOW_HOME`); Python 3 with NumPy and
+pytest, `$PYTHON_EXE` with the klayout module for the layout pictures, and matplotlib for
+`make plots`; GNU make; the sky130A kit under `$PDK_ROOT`. Only a `signoff run` whose last
 line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list, `signoff/pending`.
 
@@ -109,6 +132,16 @@ through all 16 words, and prints `bits_ok` and `p_macro_uw`):
 The tests:
 
     make test
+
+The controller's reset test, its testbench around the timed model, and its flow:
+
+    make ctrl_reset
+    make ctrl_bench
+    make ctrl_flow
+
+The datasheet's curves (`doc/butterfly.png`, `doc/access.png`, `doc/write1_fs.png`):
+
+    make plots
 
 The column's layout, its extraction and the schematic column of bits 0 to 14 (after a change
 to `layout/column.tcl` or `cells/column.spice`, commit the regenerated file; signoff's rebuilt
@@ -127,8 +160,10 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | `cells/` | one SPICE subcircuit a block: bitcell, wdrv, rblpre, sense, olatch, column (the drawn column's schematic), column_sch (generated by `tools/column_sch.py`: the schematic column with the drawn wire loads, bits 0 to 14), predec, rowdrv, dummyrow, decoder, core, ctrl_time (kit cells), ctrl (d_cosim and ctrl_time), makeram (the macro) |
 | `layout/` | `column.tcl`: the column's layout, one Magic Tcl script on the kit's device generators (`make layout` writes `build/layout/column.gds`) |
 | `ctrl/` | the controller's SystemVerilog: ctrl (top), ctrl_seq, ctrl_seq_cosim (d_cosim wrapper), ctrl_time (kit cells by name) |
-| `benches/` | ngspice decks: macro, access, wpulse, snm, rbl, standby, retention (sign-off), decoder and ctrl_order (single blocks), drive (device on-current at a corner); `harness.spice`; `stim/` (generated by `tools/pattern.py`) |
-| `tools/` | measurement code: the SNM butterfly extractor (`snm.py`), the access-time probe (`access.py`), the bit count (`bits.py`); the benches' sequences (`pattern.py`), the schematic column's generator (`column_sch.py`), the layout pictures (`layout_png.py`) |
+| `model/` | `makeram_model.sv` (the timed model: makeram_model with the controller, makeram_core), `makeram_model_tb.sv` (the model's figures for the model bench), `params/` (parameter files, copied from the model bench's runs) |
+| `flow/` | the controller's OpenROAD flow: `config.mk`, `constraint.sdc`, `ctrl_flow.sh` |
+| `benches/` | ngspice decks: macro, access, wpulse, snm, rbl, standby, retention (sign-off), decoder and ctrl_order (single blocks), drive (device on-current at a corner), plot_write1 (a curve); `model/` (the model bench's block runs and references); `harness.spice`; `stim/` (generated by `tools/pattern.py`); the controller's testbenches `ctrl_reset_tb.sv` and `ctrl_bench_tb.sv` |
+| `tools/` | measurement code: the SNM butterfly extractor (`snm.py`), the access-time probe (`access.py`), the bit count (`bits.py`); the benches' sequences (`pattern.py`), the schematic column's generator (`column_sch.py`), the layout pictures (`layout_png.py`); the model bench (`model_bench.py`); the datasheet's curves (`plots.py`) |
 | `tests/` | pytest; `cases/` (inputs with known answers, written here; the waveforms generated by `tests/cases/make_cases.py`); `faults/` (the planted faults' patches) |
-| `signoff/` | `makeram.toml` (the macro's configuration), `makeram.limits.toml` (the locked limits, an exact copy), `column.toml` (the drawn column: DRC, LVS, extraction, one row, the layout fault), `pending` |
-| `doc/` | `datasheet.md` (pins, pin timing, blocks), `design-notes.md` (failures, causes, fixes; crossings; attempts at missed limits), `design_review.rst` (every review finding, its fix and its run), `column.png` and `column_bottom.png` (the column's layout, from `make png`) |
+| `signoff/` | `makeram.toml` (the macro's configuration, its benches and three planted faults), `makeram.limits.toml` (the locked limits, an exact copy), `column.toml` (the drawn column: DRC, LVS, extraction, one row, the layout fault), `pending` |
+| `doc/` | `datasheet.md` (the user guide: pins, timing, figures at every corner, the model's use), `design-notes.md` (failures, causes, fixes; crossings; attempts at missed limits), `design_review.rst` (every review finding, its fix and its run), `column.png` and `column_bottom.png` (the column's layout, from `make png`), `butterfly.png`, `access.png`, `write1_fs.png` (from `make plots`) |

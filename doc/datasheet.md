@@ -62,19 +62,21 @@ starts no access. Memory contents are unknown at power-up and are kept through r
 | read access (CLK rising to Q valid) | at most 4.0 ns at the worst corner; figures below |
 
 ```
-                 edge k                                   edge k+1
- CLK     _______/''''''''''''''''''''''\____________________/''''''''''
- EN WE A D ==X== valid ==X======== may change ===========X== valid ==X===
-             |<- 1.5 ->|<0.3>|
- Q (read) ===============X=== word A of edge k, held until the next read ===
-                |<-t_acc->|
+                           edge k                                  edge k+1
+ CLK      ____________________/'''''''''''''''''''\___________________/'''''''''''
+ EN WE A D =========X   valid       X==== may change =======X   valid       X=====
+                    |<-setup->|hold>|
+ Q (read)  =================================X= word A of edge k ==================
+                              |<-- t_acc -->|
 ```
 
 Inputs may change freely outside the setup and hold window. The testbenches drive the
 complement of the next value from 0.3 ns after each rising edge until 1.5 ns before the next.
-A clock high phase much shorter than 5 ns is not supported: the controller ends a write only
-after the dummy row reports its word lines low, and with a phase shorter than the word lines'
-rise (about 0.5 ns at tt) the write drivers are released before the row has risen.
+Setup is 1.5 ns and hold 0.3 ns; t_acc is the read access. A clock high phase much shorter than
+5 ns is not supported: the controller ends a write only after the dummy row reports its word
+lines low, and with a phase shorter than the word lines' rise (0.42 ns at tt, `t_clk_rwl_ns` in
+model/params/tt.txt) the write drivers are released before the row has risen. The timed model
+leaves such a word unknown.
 
 ## Operation
 
@@ -103,7 +105,99 @@ low.
 
 ## Characteristics
 
-@@CHARACTERISTICS@@
+The figures come from the CI run named in README.md (`.ci/run`, which runs `signoff run` on
+each configuration). Corner conditions are those of the corner unless a row says otherwise.
+
+### Read access
+
+Clock rise (50 %) to the last 50 % crossing of each Q, worst bit and edge, over a sequence
+that makes every Q rise and fall.
+
+| corner | access, transistors | access, model | source of the transistor figure |
+|---|---|---|---|
+| tt | 1.007 ns | 0.998 ns | model bench reference, ext |
+| ss, -40 C | 1.624 ns (Q rising 1.070, falling 1.624) | 1.610 ns | access bench, ext |
+| ss, 85 C | 1.592 ns (Q rising 0.967, falling 1.592) | | access bench, ext |
+| ff | 0.778 ns | 0.766 ns | model bench reference, ext |
+| fs | 1.289 ns | 1.285 ns | model bench reference, ext |
+| sf | 0.889 ns | 0.881 ns | model bench reference, ext |
+
+A read of a zero (RBL discharged, Q falling) is the slower edge in the access bench at ss and
+in the model at every corner. The output
+latch closes 2.07 ns (ss, -40 C) and 1.91 ns (ss, 85 C) before bit 15's sense output moves
+again after the read (access bench, ext).
+
+### Write pulse
+
+The shortest word-line pulse (WWL, 50 % to 50 % at the cell) that leaves both storage nodes
+within 10 % of the rails once the loop closes, the worse of writing 0 and writing 1. In a normal
+cycle WWL is high for about 4.5 ns.
+
+| condition | mean | sigma | mean + 4 sigma | source |
+|---|---|---|---|---|
+| ss, 1.6 V, -40 C | 0.503 ns | 0.067 ns | 0.772 ns | wpulse bench, 30 samples, sch |
+| ss, 1.6 V, 85 C | 0.359 ns | 0.025 ns | 0.460 ns | wpulse bench, 30 samples, sch |
+| fs, 1.6 V, -40 C | 0.617 ns | 0.100 ns | 1.016 ns | wpulse bench, 30 samples, sch |
+
+| corner | nominal cell, model | row 15 of the drawn column | source |
+|---|---|---|---|
+| tt | 0.285 ns | 0.284 ns | model bench: model, ext |
+| ss | 0.851 ns | 0.852 ns | model bench: model, ext |
+| ff | 0.191 ns | 0.190 ns | model bench: model, ext |
+| fs | 1.016 ns | 1.015 ns | model bench: model, ext |
+| sf | 0.201 ns | 0.197 ns | model bench: model, ext |
+
+### Power
+
+VDD plus VDDA at 100 MHz, alternating checkerboard reads and writes, without the controller
+(macro bench, ext).
+
+| corner | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|
+| power | 236.5 uW | 163.1 uW | 298.0 uW | 182.6 uW | 285.8 uW |
+
+The controller adds 138.4 uW at the typical Liberty and 100 MHz, with an input activity of 0.5
+(`make ctrl_flow`, routed).
+
+### Standby and leakage
+
+With the clock stopped low and EN low, at ff (1.95 V, 85 C), the macro draws 0.129 uA storing
+all zeros and 0.099 uA storing all ones, of which the array draws 0.053 and 0.028 uA and the
+controller 0.011 uA (standby bench, ext). The model's `LEAK_UA` for all zeros and all ones:
+
+| corner | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|
+| zeros | 0.0147 uA | 0.0106 uA | 0.106 uA | 0.0114 uA | 0.149 uA |
+| ones | 0.0137 uA | 0.0102 uA | 0.073 uA | 0.0111 uA | 0.085 uA |
+
+At ff the model is 18 % under the transistors' 0.129 uA for all zeros; no row binds the model's
+leakage.
+
+### Retention
+
+With the clock stopped, VDDA may be lowered to 1.0 V for 200 ns and raised again: all 256 bits
+read back correctly at tt (retention bench, ext). No lower voltage was run.
+
+### Margins
+
+| margin | condition | figure | source |
+|---|---|---|---|
+| hold SNM, mean - 4 sigma | ss, 1.6 V, -40 C | 546.8 mV (mean 587.9, sigma 10.3) | snm bench, 30 samples, sch |
+| hold SNM, mean - 4 sigma | ss, 1.6 V, 85 C | 547.9 mV (mean 590.4, sigma 10.6) | snm bench, 30 samples, sch |
+| hold SNM, mean - 4 sigma | ff, 1.6 V, -40 C | 486.6 mV (mean 529.1, sigma 10.6) | snm bench, 30 samples, sch |
+| hold SNM, mean - 4 sigma | ff, 1.6 V, 85 C | 474.0 mV (mean 517.2, sigma 10.8) | snm bench, 30 samples, sch |
+| write level above I2's trip, mean - 4 sigma | fs, 1.6 V, -40 C | 229.7 mV (mean 281.4, sigma 12.9) | wpulse bench, 30 samples, sch |
+| RBL above the sense trip, worst leakage pattern | ff | 855.2 mV (trip 1.085 V) | rbl bench, ext |
+| smallest end-of-cycle gap at bit 15 | tt, ss, ff, fs, sf | 190, 293, 147, 235, 179 ps | macro bench, ext |
+
+### Controller timing
+
+| figure | value | source |
+|---|---|---|
+| worst setup slack, slow and fast Liberty, 5 % derate | 0.000 ns (the input latches borrow) | `make ctrl_flow`, routed |
+| worst hold slack | 0.287 ns (fast Liberty) | `make ctrl_flow`, routed |
+| CLK to RWLEN, WWLEN, FBEN, SAE, slow Liberty | at most 1.07 ns, against a 1.2 ns bound | `make ctrl_flow`, routed |
+| detailed-route violations | 0 | `make ctrl_flow` |
 
 ## Curves
 

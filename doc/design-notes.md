@@ -205,7 +205,8 @@ Attempts at a missed limit or budget are recorded under "Attempts at missed limi
 
 `layout/column.tcl` draws the column in about 2 s (`make layout`). From the CI run's
 `signoff run signoff/column.toml` (SIGNOFF PASS): DRC clean in the kit's KLayout deck and in
-Magic's full rules, LVS matched (155 devices, 59 ports), and `column.area_um2` = 252.37, that
+Magic's full rules, LVS matched (155 devices, 59 ports; 171 devices in this landing's CI run, as
+the schematic now names I2's two fingers apart), and `column.area_um2` = 252.37, that
 is 4.55 um by 55.47 um, or 15.8 um2 a bit. The bitcell tile is 4.55 by 2.70 um (12.3 um2) and
 the periphery 4.55 by 11.77 um.
 
@@ -301,9 +302,9 @@ OPEN) printed the same figures; it runs the macro bench at tt alone for now.
 
 ## Attempts at missed limits
 
-Every row that a bench measures is met, on the schematic and with the drawn column extracted
-as bit 15. The rows on `signoff/pending` are there because their parts (the model, the
-controller's benches and flow, three of the faults) are not built.
+Every row of the specification and of the project is met in the CI run of this landing (see
+README). `signoff/pending` holds the project's own open items only: the budget below, the
+wire-corner crossing that signoff cannot run, and an ngspice hold test not yet run (R-9).
 
 One budget of the architecture is missed: the macro bench's 15 minutes a run at one thread
 (R-6). Run side by side with other jobs on the 8-core machine, as CI runs it:
@@ -315,10 +316,23 @@ One budget of the architecture is missed: the macro bench's 15 minutes a run at 
 | 2 | step limit 0.25 or 0.5 ns | 13 to 15 % shorter again | gap_fb_wden_ns moved by 30 ps (0.576 to 0.546), rejected |
 | 3 | shorter idle before the first edge and tail | about 1.5 % (estimated) | not applied |
 
-The rest of the time is device evaluation: about 54,800 Newton iterations over 11,500 time
+In this landing's CI run, with the lvt cell of R-8, each macro run took 1109 to 1158 s of
+analysis (18.5 to 19.3 min). The rest of the time is device evaluation: about 54,800 Newton iterations over 11,500 time
 points for about 3,300 transistors. The sequence itself (66 cycles: reset, checkerboard,
 inverse in two passes, read-back) is what the function rows need, so it is kept. The bench's
 `minutes` in signoff/makeram.toml is 30.
+
+A second budget is missed: the model bench's 5 minutes a corner. In the CI run it took 562 to
+579 s of ngspice a corner (at ss: the block runs 228 s, the write-pulse search on the extracted
+column 83 s, the access reference on the macro 251 s).
+
+| attempt | change | effect |
+|---|---|---|
+| 1 | colread deck step 50 ps instead of 20 ps | 56 to 38 s, its figures moved 0.2 to 0.7 %; kept |
+| 2 | rowpath deck step 50 ps | its end-of-cycle figures moved up to 4 %; rejected |
+
+The access reference is the access bench's own sequence on the whole macro, which the row
+compares against, so it is kept whole. No third attempt has been made.
 
 ## Crossings
 
@@ -375,6 +389,26 @@ supply, q_read0_v within 10 uV of ground) and the 15 zeros were stored before th
 tightest condition for the controller is ff at 1.95 V and -40 C, where PRE_B rises 69 ps before
 the first strobe (gap_pre_strobe_ns). The decoder's WWL-to-FB gap at row 10 is 73 ps at fs 85 C
 and 78 ps at ff -40 C, both at 1.95 V.
+
+### The cell's benches after the lvt change
+
+The runs above were made with the first cell (nfet_01v8, one 0.84 um I2 pull-down). After the
+change of R-8, snm and wpulse were run again at the six crossings (nominal cell, sch) and with
+30 samples at the two 1.6 V crossings; access, rbl, decoder and ctrl_order were not run again
+at the crossings.
+
+| bench | figure | ss 1.95 V -40 C | ss 1.6 V 85 C | ff 1.95 V -40 C | ff 1.6 V 85 C | fs 1.95 V 85 C | sf 1.6 V -40 C |
+|---|---|---|---|---|---|---|---|
+| snm | hold_snm_mv | 702.2 | 596.7 | 618.6 | 523.6 | 700.1 | 469.6 |
+| snm | i2_trip_v | 0.733 | 0.628 | 0.644 | 0.551 | 0.771 | 0.487 |
+| wpulse | t_wpulse_ns | 0.179 | 0.356 | 0.121 | 0.214 | 0.206 | 0.240 |
+| wpulse | write_margin_mv | 558.5 | 425.9 | 709.2 | 567.1 | 587.8 | 557.0 |
+
+With 30 samples: hold SNM mean 463.1, sigma 10.4 mV at sf 1.6 V -40 C and 630.4, 9.8 mV at fs
+1.6 V 85 C; t_wpulse_ns mean 0.237, sigma 0.008 ns and 0.405, 0.030 ns; write margin mean
+560.7 and 358.9 mV. I2's trip at sf 1.6 V -40 C (0.487 V) is under the 0.5 V that the plan
+budgets for fast NMOS hot; it is a cold crossing, and its hold SNM, mean less 4 sigma, is
+421.5 mV against the rows' 200 mV.
 
 ### Mismatch at the 1.6 V crossings
 
