@@ -123,9 +123,8 @@ that makes every Q rise and fall.
 | sf | 0.889 ns | 0.881 ns | model bench reference, ext |
 
 A read of a zero (RBL discharged, Q falling) is the slower edge in the access bench at ss and
-in the model at every corner. The output
-latch closes 2.07 ns (ss, -40 C) and 1.91 ns (ss, 85 C) before bit 15's sense output moves
-again after the read (access bench, ext).
+in the model at every corner. The output latch closes 2.07 ns (ss, -40 C) and 1.91 ns (ss,
+85 C) before bit 15's sense output moves again after the read (access bench, ext).
 
 ### Write pulse
 
