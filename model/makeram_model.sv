@@ -1,19 +1,4 @@
 // makeram timed model
-//
-// The controller is the real ctrl on the kit cells' Verilog, which runs at zero delay, so
-// every strobe edge falls on its clock edge and each delay below runs from the CLK pin to
-// bit 15, the far end of the word lines. The delays and currents are read at time 0 from
-// the parameter file of one corner (+makeram_params=FILE), as written by tools/model_bench.py
-// from block runs at that corner. The core answers the strobes with
-//
-//   Q falls (read 0)   t_clk_rwl + t_rwl_q0       RWL, RBL at the sense trip, latch to Q
-//   Q rises (read 1)   t_clk_sae + t_sae_q1       latch opens on a low SO
-//   write taken        WWL high for at least t_wpulse, from t_clk_wwl to high phase + t_fall_wwl,
-//                      with FB low, WDEN high, WPRE_B high, AL and DL still throughout
-//   ROWS_LOW           high t_fall_rows_low_read (or _write) after the clock falls
-//   LEAK_UA            sum over the cells of i_cell0 or i_cell1, plus i_periph
-//
-// and leaves a word unknown where the order fails or the pulse is short.
 `timescale 1ns / 1ps
 
 module makeram_model (
@@ -31,6 +16,8 @@ module makeram_model (
   wire [15:0] dl;
   wire        rwlen, wwlen, fben, wden, sae, pre_b, wpre_b, rows_low;
 
+  // The real controller on the kit cells' Verilog. It runs at zero delay, so every strobe
+  // edge falls on its clock edge, and each delay of the core runs from the CLK pin.
   ctrl u_ctrl (
       .CLK     (CLK),
       .EN      (EN),
@@ -67,7 +54,19 @@ module makeram_model (
 
 endmodule
 
-// Core: decoder, dummy row and 16 columns, answering the strobes
+// Core: decoder, dummy row and 16 columns, answering the strobes with the delays of the path
+// to bit 15, the far end of the word lines. The delays and currents are read at time 0 from the
+// parameter file of one corner (+makeram_params=FILE), written by tools/model_bench.py from
+// block runs at that corner.
+//
+//   Q falls (read 0)   t_clk_rwl + t_rwl_q0       RWL, RBL at the sense trip, latch to Q
+//   Q rises (read 1)   t_clk_sae + t_sae_q1       latch opens on a low SO
+//   write taken        WWL high for at least t_wpulse, from t_clk_wwl to high phase + t_fall_wwl,
+//                      with FB low, WDEN high, WPRE_B high, AL and DL still throughout
+//   ROWS_LOW           high t_fall_rows_low_read (or _write) after the clock falls
+//   LEAK_UA            sum over the cells of i_cell0 or i_cell1, plus i_periph
+//
+// A word is left unknown where the order fails or the pulse is short.
 module makeram_core (
     input  wire [3:0]  AL,
     input  wire [15:0] DL,
@@ -225,18 +224,17 @@ module makeram_core (
   always @(negedge RWLEN) if (!WWLEN) launch(ROWS, t_fall_rows_low_read, 1'b1);
   always @(negedge WWLEN) if (!RWLEN) launch(ROWS, t_fall_rows_low_write, 1'b1);
 
-  // Read: RBL trips t_rwl_q0 after RWL at every bit that stores a 0
-  always @(posedge rwl) begin : trip
-    integer this_read;
-    logic [15:0] word;
+  // Read: RBL trips t_rwl_q0 after RWL at every bit that stores a 0. The read and its word
+  // are task arguments, so that a later read cannot change what a pending trip sees.
+  task automatic trip(input integer this_read, input logic [15:0] word);
+    #(t_rwl_q0);
+    if (rwl && read_id == this_read) so = ~word;
+  endtask
+
+  always @(posedge rwl) begin
     read_id = read_id + 1;
-    this_read = read_id;
-    word = mem[read_row];
     fork
-      begin
-        #(t_rwl_q0);
-        if (rwl && read_id == this_read) so = ~word;
-      end
+      trip(read_id, mem[read_row]);
     join_none
   end
 

@@ -184,7 +184,7 @@ module makeram_model_tb;
   endtask
 
   task automatic shortest_write(input logic value, output real width_at_edge);
-    real low, high, wwl_width;
+    real low, high, middle, wwl_width;
     logic passed;
     low = 0.0;
     high = HIGH;
@@ -192,11 +192,12 @@ module makeram_model_tb;
     if (!passed) $fatal(1, "a write of %b with the full clock phase failed", value);
     width_at_edge = wwl_width;
     while (high - low > 0.001) begin
-      try_write(value, (low + high) / 2, passed, wwl_width);
+      middle = (low + high) / 2;
+      try_write(value, middle, passed, wwl_width);
       if (passed) begin
-        high = (low + high) / 2;
+        high = middle;
         width_at_edge = wwl_width;
-      end else low = (low + high) / 2;
+      end else low = middle;
     end
   endtask
 
