@@ -155,22 +155,16 @@ def read_params(path):
 def kit_cells(netlist_text, pdk_root):
     """The kit's transistor netlists of the fixture cells that the netlist lacks."""
     library = (Path(pdk_root) / KIT_LIBRARY).read_text()
-    text = []
-    for cell in FIXTURE_CELLS:
-        if re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.MULTILINE | re.IGNORECASE):
-            continue
-        match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", library, re.MULTILINE | re.DOTALL)
-        if not match:
-            raise BenchError(f"{cell} is not in the kit's library")
-        text.append(match.group(0))
+    text = [subckt_text(library, cell, "the kit's library") for cell in FIXTURE_CELLS
+            if not re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.MULTILINE | re.IGNORECASE)]
     return "\n\n".join(text) + "\n"
 
 
-def subckt_text(netlist_text, name):
+def subckt_text(netlist_text, name, source="the netlist"):
     match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", netlist_text,
                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
-        raise BenchError(f"the netlist has no subcircuit {name}")
+        raise BenchError(f"{source} has no subcircuit {name}")
     return match.group(0)
 
 
@@ -261,11 +255,7 @@ def block_figures(deck, env):
 def block_runs(env):
     values = {}
     rowpath = block_figures("rowpath", env)
-    for name in ["t_clk_rwl_ns", "t_clk_sae_ns", "t_clk_wwl_ns", "t_clk_fb_ns", "t_fall_sae_ns",
-                 "t_fall_rwl_ns", "t_fall_wwl_ns", "t_fall_fb_ns"]:
-        values[name] = rowpath[name]
-    values["t_fall_rows_low_read_ns"] = rowpath["t_fall_rows_low_read_ns"]
-    values["t_fall_rows_low_write_ns"] = rowpath["t_fall_rows_low_write_ns"]
+    values.update(rowpath)
     values.update(block_figures("colread", env))
     values["t_wpulse_ns"] = block_figures("wpulse_cell", env)["t_wpulse_ns"]
     cells = block_figures("leak_cell", env)
