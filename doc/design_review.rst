@@ -227,7 +227,10 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        written into benches/wpulse.sp, so a slip in cells/bitcell.spice never moves the write
        margin rows, and the copies must follow the cell by hand.
      - medium
-     - The copies follow the cell's change of R-8 (two lvt fingers). No check holds them equal.
+     - The copies of I2 follow the cell's change of R-8 (two lvt fingers). The lumped gate
+       loads of the row's other 14 cells in benches/wpulse.sp and benches/plot_write1.sp (XRF,
+       XRR) are still nfet_01v8, where the cell's FB and read devices are now lvt. No check holds
+       them equal.
      - Reading benches/wpulse.sp against cells/bitcell.spice.
      - Open.
    * - R-12

@@ -274,6 +274,29 @@ precharge. Planted in a copy and rebuilt with `make -B layout`, it is caught by 
   puts about 20 delay cells ahead of them. The other ctrl_time cells stay as drawn in
   cells/ctrl_time.spice (R-9).
 
+### A write-pulse sample voided by its confirmation
+- Seen: the first CI run of this work (f6c2f5c) ended SIGNOFF FAIL: at ss 1.6 V 85 C sample 6
+  of the wpulse bench stopped with "a write still fails" in its confirmation runs, so the rows
+  at ss 85 C had no value.
+- Cause: the search bisects both writes in one transient; at confirmation the other write's
+  width moves the time steps, and the write of a 0 at 0.308 ns, at the edge of passing, failed.
+  Three widenings of one step (0.55 ps each) were not enough.
+- Fix: each failed confirmation widens the width by 1, 2, 4 ... steps, up to 35 ps, in up to
+  seven confirmation runs. All 30 samples then gave a value (mean 0.359, sigma 0.025 ns;
+  `signoff sim` and the second CI run); sample 6 needed three widenings.
+
+### The reset test's start-up
+- Seen: WDEN read unknown for 0.4 ns at time 0 in ctrl_reset.
+- Cause: the testbench's own dummy-row stand-in started unknown, not the controller.
+- Fix: the stand-in starts with its word lines low (ROWS_LOW high), as at power-up.
+
+### A pending read trip could take a later read's word
+- Seen: reading the model, not in a run. The trip of RBL was forked from an always block
+  whose variables are static in Icarus, so a second RWL rise within t_rwl_q0 (a runt read)
+  would have let the first trip fire with the second read's word and number.
+- Fix: the trip is a task with the read's number and word as arguments. The model's figures
+  from the five parameter files are unchanged.
+
 ### The clock-to-strobe bound
 - The slow Liberty puts CLK to RWLEN, WWLEN, FBEN and SAE at 0.99 to 1.07 ns, where the kit's
   transistor netlists at ss give about 0.53 ns (ctrl_time in ngspice). The SDC bounds it at
