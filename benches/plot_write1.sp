@@ -28,14 +28,14 @@ Xbwr dl 0 0 vdd vdd wblr sky130_fd_sc_hd__buf_4  $ the other columns' WBL in a w
 Xrd pa pb rwlen wwlen fben wwl rwl fb vdd 0 rowdrv
 Xc wwl fb rwl wbl on vdd 0 bitcell
 XRA wblr wwl rq 0 sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ 14 access gates
-XRF rnf fb 0 0 sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=0.882 as=1.7052 pd=12.06 ps=12.34  $ 14 FB-device gates
-XRR on rwl rnr 0 sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=0.882 pd=12.34 ps=12.06  $ 14 read-access gates
+XRF rnf fb 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.88 l=0.15 ad=0.882 as=1.7052 pd=12.06 ps=12.34  $ 14 FB-device gates
+XRR on rwl rnr 0 sky130_fd_pr__nfet_01v8_lvt w=5.88 l=0.15 ad=1.7052 as=0.882 pd=12.34 ps=12.06  $ 14 read-access gates
 Crq rq 0 20f
 Crnf rnf 0 5f
 Crnr rnr 0 5f
-Cwwl wwl 0 8f
-Cfb fb 0 8f
-Crwl rwl 0 8f
+Cwwl wwl 0 24.2f  $ row wire: 16 columns of the drawn column's 1.513 fF (cells/column_sch.spice)
+Cfb fb 0 23.9f  $ row wire: 16 x 1.494 fF, drawn
+Crwl rwl 0 20.4f  $ row wire: 16 x 1.276 fF, drawn
 
 * place the column: write driver, the other 15 cells on WBL (held, storing 0), wire
 Xwd wbl dl wden wpreb vdd 0 wdrv
@@ -54,7 +54,7 @@ Xl12 off on off wbl on vdd 0 bitcell
 Xl13 off on off wbl on vdd 0 bitcell
 Xl14 off on off wbl on vdd 0 bitcell
 Xl15 off on off wbl on vdd 0 bitcell
-Cwbl wbl 0 6f
+Cwbl wbl 0 10.9f  $ WBL wire over 16 cells, drawn (10.885 fF)
 
 * store 0 in the held cells
 .ic v(xl1.q)=0 v(xl2.q)=0 v(xl3.q)=0 v(xl4.q)=0 v(xl5.q)=0 v(xl6.q)=0 v(xl7.q)=0 v(xl8.q)=0 v(xl9.q)=0 v(xl10.q)=0 v(xl11.q)=0 v(xl12.q)=0 v(xl13.q)=0 v(xl14.q)=0 v(xl15.q)=0

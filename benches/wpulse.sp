@@ -32,14 +32,14 @@ Xbwr dl 0 0 vdd vdd wblr sky130_fd_sc_hd__buf_4  $ the other columns' WBL in a w
 Xrd pa pb rwlen wwlen fben wwl rwl fb vdd 0 rowdrv
 Xc wwl fb rwl wbl on vdd 0 bitcell
 XRA wblr wwl rq 0 sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ 14 access gates; drains on the other columns' WBL
-XRF rnf fb 0 0 sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=0.882 as=1.7052 pd=12.06 ps=12.34  $ 14 FB-device gates
-XRR on rwl rnr 0 sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=0.882 pd=12.34 ps=12.06  $ 14 read-access gates
+XRF rnf fb 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.88 l=0.15 ad=0.882 as=1.7052 pd=12.06 ps=12.34  $ 14 FB-device gates
+XRR on rwl rnr 0 sky130_fd_pr__nfet_01v8_lvt w=5.88 l=0.15 ad=1.7052 as=0.882 pd=12.34 ps=12.06  $ 14 read-access gates
 Crq rq 0 20f  $ the 14 q nodes
 Crnf rnf 0 5f  $ the 14 FB-device drains
 Crnr rnr 0 5f  $ the 14 read-stack middles
-Cwwl wwl 0 8f  $ row wire, 16 column pitches
-Cfb fb 0 8f  $ row wire, 16 column pitches
-Crwl rwl 0 8f  $ row wire, 16 column pitches
+Cwwl wwl 0 24.2f  $ row wire: 16 columns of the drawn column's 1.513 fF (cells/column_sch.spice)
+Cfb fb 0 23.9f  $ row wire: 16 x 1.494 fF, drawn
+Crwl rwl 0 20.4f  $ row wire: 16 x 1.276 fF, drawn
 
 * place the column: write driver, the other 15 cells on WBL (held, storing 0), wire
 Xwd wbl dl wden wpreb vdd 0 wdrv
@@ -58,7 +58,7 @@ Xl12 off on off wbl on vdd 0 bitcell
 Xl13 off on off wbl on vdd 0 bitcell
 Xl14 off on off wbl on vdd 0 bitcell
 Xl15 off on off wbl on vdd 0 bitcell
-Cwbl wbl 0 6f  $ WBL wire over 16 cells
+Cwbl wbl 0 10.9f  $ WBL wire over 16 cells, drawn (10.885 fF)
 
 * probe the write level: a copy of the access device into a copy of I2's gate, loop open
 Vwc wblc_s 0 PWL(0 0 0.5e-9 0 0.55e-9 {vdd})
