@@ -209,12 +209,15 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        Liberty puts the latches' closing 0.34 to 0.36 ns after CLK, against the pins' 0.3 ns
        hold.
      - medium
-     - None in this issue. The flow repairs hold with those cells; in ngspice the macro bench
-       drives junk on every input from 0.3 ns after each edge (through the harness's buffers)
-       and reads 512 bits at every corner.
-     - ctrl_flow (hold slack at slow and fast Liberty); macro bench at every corner (CI).
-     - Open: an ngspice test with the inputs changing exactly 0.3 ns after CLK at the macro's
-       pins, at ss and ff, has not been run.
+     - The flow repairs hold with those cells. In ngspice the pins bench drives the macro
+       bench's sequence straight onto the pins, every input's 50% point exactly 1.5 ns before
+       and 0.3 ns after CLK's, with the complement of the next value in between.
+     - ctrl_flow (hold slack at slow and fast Liberty, CI); pins bench at ss 1.6 V -40 C and ff
+       1.95 V -40 C (``signoff sim``, bit 15 extracted).
+     - Met on the transistors of cells/ctrl_time.spice: bits_ok 512 of 512 at both; the
+       latches' enable falls 54.8 ps (ss) and 34.7 ps (ff) after CLK, 245 and 265 ps before D
+       changes. Not run: the routed netlist with its delay cells, which delay D only (hold
+       slack 0.287 ns at the fast Liberty, CI).
    * - R-10
      - The SDC's clock-to-strobe bound is 1.2 ns, not the 0.5 ns of the access budget: the slow
        Liberty gives 0.99 to 1.07 ns where the kit's transistor netlists at ss give about 0.53 ns.
@@ -229,10 +232,17 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - medium
      - The copies of I2 follow the cell's change of R-8 (two lvt fingers). The lumped gate
        loads of the row's other 14 cells in benches/wpulse.sp and benches/plot_write1.sp (XRF,
-       XRR) are still nfet_01v8, where the cell's FB and read devices are now lvt. No check holds
-       them equal.
-     - Reading benches/wpulse.sp against cells/bitcell.spice.
-     - Open.
+       XRR) are now lvt like the cell's FB and read devices, and both benches' row and WBL
+       wires take the drawn column's extracted loads (24.2, 23.9 and 20.4 fF on WWL, FB and
+       RWL, 10.9 fF on WBL, where they had 8 and 6 fF). tests/test_bench_copies.py holds every
+       copy and lumped load to the cell's model, W and L, and the wires to
+       cells/column_sch.spice within 2 %.
+     - tests/test_bench_copies.py (pytest, CI); wpulse at fs 1.6 V -40 C and ss 1.6 V 85 C,
+       30 samples (``signoff sim``, sch) and the wpulse rows in CI.
+     - Fixed. fs 1.6 V -40 C: t_wpulse_ns mean 0.617, sigma 0.100 ns before (CI), 0.618, 0.099
+       with the lvt loads, 0.728, 0.102 with the drawn wires too (mean + 4 sigma 1.135 ns);
+       write margin mean 281.4, sigma 12.9 mV before, 277.3, 14.1 after. ss 1.6 V 85 C:
+       0.359, 0.025 ns before, 0.462, 0.025 after. CI figures: README.
    * - R-12
      - A mismatch sample that cannot be written with the full 4.5 ns pulse stops the wpulse run
        with an error, so the rows report "not measured" rather than a failing figure.

@@ -82,3 +82,34 @@ def test_enable_low_through_a_stopped_clock():
 def test_committed_stimulus_is_generated():
     for name in pattern.SEQUENCES:
         assert (ROOT / "benches" / "stim" / f"{name}.spice").read_text() == pattern.stimulus(name), name
+
+
+def _ramps(text, node):
+    """[(midpoint, start, level after)] of each ramp of the source on node, from a stimulus."""
+    line = next(l for l in text.splitlines() if l.split()[1:2] == [node])
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    points = [(float(words[i]), words[i + 1]) for i in range(0, len(words), 2)]
+    return [((t0 + t1) / 2, t0, v1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def test_pins_stimulus_meets_setup_and_hold_at_the_pins():
+    # The pins bench's D0 at the first write of an inverse (word 0, edge 19 at 200 ns): it is
+    # 1 (0x5555) from 1.5 ns before the edge and takes the junk 0 at 0.3 ns after, 50% points.
+    text = pattern.stimulus("pins")
+    edge = pattern.T0 + 19 * pattern.PERIOD
+    clk = [m for m, _, v in _ramps(text, "clk") if v == "{vdd}"]
+    assert min(abs(m - edge) for m in clk) < 1e-15
+    d0 = _ramps(text, "d0")
+    rise = [m for m, _, v in d0 if edge - 2e-9 < m < edge and v == "{vdd}"]
+    fall = [m for m, _, v in d0 if edge < m < edge + 1e-9 and v == "0"]
+    assert abs(rise[0] - (edge - 1.5e-9)) < 1e-15 and len(rise) == 1
+    assert abs(fall[0] - (edge + 0.3e-9)) < 1e-15 and len(fall) == 1
+
+
+def test_buffered_stimulus_starts_each_ramp_at_its_step():
+    # The macro bench's sources drive buffers: the ramp starts 0.3 ns after the edge
+    edge = pattern.T0 + 19 * pattern.PERIOD
+    d0 = _ramps(pattern.stimulus("macro"), "s_d0")
+    fall = [(m, start) for m, start, v in d0 if edge < m < edge + 1e-9 and v == "0"]
+    assert len(fall) == 1 and abs(fall[0][1] - (edge + 0.3e-9)) < 1e-15
+    assert abs(fall[0][0] - (edge + 0.35e-9)) < 1e-15

@@ -302,7 +302,9 @@ def model_figures(text):
 def access_reference(env):
     """The access sequence on the macro with bit 15 extracted, timed by tools/access.py."""
     stim = ROOT / "benches" / "stim" / "access.spice"
-    harness = [line for line in (ROOT / "benches" / "harness.spice").read_text().splitlines()
+    # the harness's buffers, the macro and its loads; the netlist holds the blocks
+    harness = [line for name in ("harness.spice", "dut.spice")
+               for line in (ROOT / "benches" / name).read_text().splitlines()
                if not line.lower().startswith(".include")]
     extra = f".include {stim}\n" + "\n".join(harness)
     run_dir = Path(env["dir"])

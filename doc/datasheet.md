@@ -72,7 +72,10 @@ starts no access. Memory contents are unknown at power-up and are kept through r
 
 Inputs may change freely outside the setup and hold window. The testbenches drive the
 complement of the next value from 0.3 ns after each rising edge until 1.5 ns before the next.
-Setup is 1.5 ns and hold 0.3 ns; t_acc is the read access. A clock high phase much shorter than
+Setup is 1.5 ns and hold 0.3 ns; t_acc is the read access. The pins bench drives the macro
+bench's sequence straight onto the pins with every input's 50% point exactly at these limits:
+all 512 bits read right at ss 1.6 V -40 C and at ff 1.95 V -40 C, and the input latches close
+35 to 55 ps after CLK (`signoff sim`, bit 15 extracted). A clock high phase much shorter than
 5 ns is not supported: the controller ends a write only after the dummy row reports its word
 lines low, and with a phase shorter than the word lines' rise (0.42 ns at tt, `t_clk_rwl_ns` in
 model/params/tt.txt) the write drivers are released before the row has risen. The timed model

@@ -148,9 +148,8 @@ Attempts at a missed limit or budget are recorded under "Attempts at missed limi
 - Fix: none needed for the rows (access 1.786 ns against 4.0). `cells/column_sch.spice` takes
   the extracted loads (tools/column_sch.py, `make column_sch`) and the dummy row takes 16 times
   one column's word-line share, so the schematic columns and ROWS_LOW see the drawn load.
-  Not done yet: the wpulse bench still carries the first cut's estimates (8 fF on each word line
-  of its row and 6 fF on WBL, against 24 and 10.9 fF drawn), so its figures in this landing
-  are with the lighter loads.
+  The wpulse and plot_write1 benches kept the first cut's estimates (8 fF on each word line of
+  their row and 6 fF on WBL) until the change noted under "The wpulse benches' row loads".
 
 ### Generator gate pads too wide for the tile
 - Seen: Magic's DRC (poly.2) on the first tile: the generator's 0.33 um poly pads came 0.20 um
@@ -273,6 +272,45 @@ precharge. Planted in a copy and rebuilt with `make -B layout`, it is caught by 
   the routed wires); the latches are left free to the resizer and a hold repair after placement
   puts about 20 delay cells ahead of them. The other ctrl_time cells stay as drawn in
   cells/ctrl_time.spice (R-9).
+
+### The wpulse benches' row loads (R-11)
+- Seen: reading benches/wpulse.sp against cells/bitcell.spice after R-8: the lumped gates of
+  the row's other 14 cells (XRF, XRR) were still nfet_01v8 where the cell's FB and read
+  devices are lvt, and the row's wires were still the first cut's 8 fF a line and 6 fF on WBL.
+- Cause: the copies follow the cell by hand, and no check held them equal.
+- Fix: XRF and XRR lvt; 24.2, 23.9 and 20.4 fF on WWL, FB and RWL and 10.9 fF on WBL, the drawn
+  column's extracted loads (16 columns of one column's share); the same in plot_write1.sp.
+  tests/test_bench_copies.py now holds the copies, the lumped loads and the wires to the cell
+  and to cells/column_sch.spice. Figures, 30 samples, sch (`signoff sim`): fs 1.6 V -40 C
+  t_wpulse_ns mean 0.617 to 0.728 ns, sigma 0.100 to 0.102 ns; write margin mean 281.4 to
+  277.3 mV. ss 1.6 V 85 C mean 0.359 to 0.462 ns. The heavier word line accounts for nearly
+  all of the change (the lvt loads alone: 0.618, 0.099 ns at fs).
+- Crossings: wpulse with these loads at the six crossings, 30 samples each (seeds 1 to 30,
+  `signoff sim`, sch); every figure is within the rows' 3.0 ns and 100 mV:
+
+| crossing | t_wpulse_ns mean | sigma | mean + 4 sigma | write_margin_mv mean | sigma | mean - 4 sigma |
+|---|---|---|---|---|---|---|
+| ss 1.95 V -40 C | 0.243 | 0.007 | 0.271 | 557.9 | 15.2 | 496.9 |
+| ss 1.6 V 85 C | 0.462 | 0.025 | 0.561 | 424.2 | 14.4 | 366.4 |
+| ff 1.95 V -40 C | 0.159 | 0.004 | 0.174 | 708.2 | 15.6 | 645.9 |
+| ff 1.6 V 85 C | 0.270 | 0.008 | 0.304 | 565.4 | 14.5 | 507.4 |
+| fs 1.95 V 85 C | 0.243 | 0.007 | 0.270 | 586.2 | 15.5 | 524.2 |
+| sf 1.6 V -40 C | 0.336 | 0.011 | 0.378 | 555.8 | 13.8 | 500.4 |
+
+### Hold at the pins (R-9)
+- Seen: in the macro bench the sources switch 0.3 ns after the clock's source, through buffers
+  (buf_8 on CLK, buf_2 on the inputs), and each ramp starts at its step: at the pins the inputs
+  changed about 0.35 ns after CLK or later, so the pins' 0.3 ns hold was never simulated
+  exactly at transistor level.
+- Run: the pins bench (benches/pins.sp) drives the macro bench's sequence straight onto the
+  pins, each input's 50% point exactly 1.5 ns before and 0.3 ns after CLK's, with the
+  complement of the next value in between (tools/pattern.py, sequence pins). `signoff sim`,
+  one thread each: ss 1.6 V -40 C, bits_ok 512 of 512; the latches' enable falls 54.8 ps after
+  CLK, 245 ps before D changes. ff 1.95 V -40 C, bits_ok 512 of 512; 34.7 ps and 265 ps.
+  Bit 15 extracted, the rest schematic.
+- Not run: the routed controller, whose hold-delay cells cells/ctrl_time.spice does not have;
+  those cells delay D only, which widens the hold margin and narrows the setup margin that the
+  flow times.
 
 ### A write-pulse sample voided by its confirmation
 - Seen: the first CI run of this work (f6c2f5c) ended SIGNOFF FAIL: at ss 1.6 V 85 C sample 6
@@ -417,8 +455,8 @@ and 78 ps at ff -40 C, both at 1.95 V.
 
 The runs above were made with the first cell (nfet_01v8, one 0.84 um I2 pull-down). After the
 change of R-8, snm and wpulse were run again at the six crossings (nominal cell, sch) and with
-30 samples at the two 1.6 V crossings; access, rbl, decoder and ctrl_order were not run again
-at the crossings.
+30 samples at the two 1.6 V crossings; access, rbl, decoder and ctrl_order were run again later
+(next table).
 
 | bench | figure | ss 1.95 V -40 C | ss 1.6 V 85 C | ff 1.95 V -40 C | ff 1.6 V 85 C | fs 1.95 V 85 C | sf 1.6 V -40 C |
 |---|---|---|---|---|---|---|---|
@@ -427,11 +465,39 @@ at the crossings.
 | wpulse | t_wpulse_ns | 0.179 | 0.356 | 0.121 | 0.214 | 0.206 | 0.240 |
 | wpulse | write_margin_mv | 558.5 | 425.9 | 709.2 | 567.1 | 587.8 | 557.0 |
 
+The wpulse rows of this table and of the next paragraph were run before the change of R-11 (the
+benches' row loads); the figures with the drawn loads are under "The wpulse benches' row loads".
+
 With 30 samples: hold SNM mean 463.1, sigma 10.4 mV at sf 1.6 V -40 C and 630.4, 9.8 mV at fs
 1.6 V 85 C; t_wpulse_ns mean 0.237, sigma 0.008 ns and 0.405, 0.030 ns; write margin mean
 560.7 and 358.9 mV. I2's trip at sf 1.6 V -40 C (0.487 V) is under the 0.5 V that the plan
 budgets for fast NMOS hot; it is a cold crossing, and its hold SNM, mean less 4 sigma, is
 421.5 mV against the rows' 200 mV.
+
+access, rbl, decoder and ctrl_order at the six crossings with the lvt cell, once each (runs
+under build/sim/crossings/, the form above; access and rbl with bit 15 extracted, decoder and
+ctrl_order schematic):
+
+| bench | figure | ss 1.95 V -40 C | ss 1.6 V 85 C | ff 1.95 V -40 C | ff 1.6 V 85 C | fs 1.95 V 85 C | sf 1.6 V -40 C |
+|---|---|---|---|---|---|---|---|
+| access | t_access_ns | 1.019 | 1.592 | 0.719 | 1.039 | 0.947 | 1.355 |
+| access | latch_margin_ns | 1.253 | 1.912 | 0.912 | 1.319 | 1.127 | 1.894 |
+| access | smallest gap, ns | 0.180 | 0.271 | 0.135 | 0.195 | 0.169 | 0.255 |
+| rbl | margin_mv | 1048.0 | 780.0 | 1014.3 | 749.5 | 809.2 | 959.3 |
+| rbl | t_rwl_q_ns | 0.548 | 0.865 | 0.361 | 0.537 | 0.516 | 0.657 |
+| decoder | gap_wwl_fb_ns | 0.117 | 0.152 | 0.076 | 0.098 | 0.070 | 0.223 |
+| decoder | t_wwl_ns | 0.197 | 0.310 | 0.157 | 0.238 | 0.187 | 0.315 |
+| decoder | glitch_v | 0.0021 | 0.0021 | 0.0006 | 0.0006 | 0.0006 | 0.0013 |
+| decoder | i_leak_ua | 0.010 | 0.017 | 0.013 | 0.048 | 0.035 | 0.017 |
+| ctrl_order | smallest gap, ns | 0.104 | 0.169 | 0.069 | 0.097 | 0.090 | 0.129 |
+| ctrl_order | latch_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Every figure is met, against the limits and budgets of the first table. The lvt read stack
+shortened RWL to Q in the rbl bench by 0.06 to 0.14 ns and read access by up to 0.08 ns; the
+rbl margin moved by 0.2 mV at most, and every rbl read returned the stored value (q_read1_v at
+the supply, q_read0_v within 16 uV of ground). ctrl_order holds kit cells only and gave the
+figures of the first table. The decoder's WWL-to-FB gap at row 10 is still its tightest figure,
+70 ps at fs 1.95 V 85 C.
 
 ### Mismatch at the 1.6 V crossings
 
