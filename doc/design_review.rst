@@ -71,9 +71,9 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        R-8 every NMOS of the cell is lvt.
      - wpulse ``write_margin_mv``; the project's rows at fs 1.6 V -40 C (30 samples).
      - Holds, 30 samples each (CI run, sch; Q level and I2 trip as min..max; margin as mean,
-       sigma, mean - 4 sigma): ss -40 C Q 0.939..0.988 V, trip 0.595..0.629 V, margin
-       334..385 mV; fs 1.6 V -40 C Q 0.925..0.975 V, trip 0.659..0.693 V, 281.4, 12.9,
-       229.7 mV, over the 100 mV budget.
+       sigma, mean - 4 sigma): ss -40 C Q 0.951..0.981 V, trip 0.591..0.633 V, margin
+       324..380 mV; fs 1.6 V -40 C Q 0.937..0.968 V, trip 0.655..0.697 V, 277.3, 14.1,
+       220.9 mV, over the 100 mV budget.
    * - DR-7
      - Hold SNM at fast and hot pays for the low I2 trip that the write needs.
      - medium
@@ -96,17 +96,18 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - A CPU-time budget for each bench, one ngspice session a write search, ``xtrtol=7``,
        KLU and a coarse print step in the macro-level decks.
      - CI run time; bench run times.
-     - The CI run took 40.0 minutes in all, its makeram spec group 1967 s on 8 cores (the
-       last landing's 2023 s, the first cut's 1114 s with the macro at tt alone). The macro run
-       is the critical path (R-6); the model bench runs 9.4 to 9.7 min a corner against its
-       5 min budget (``signoff/pending``, ``budget:model-time``).
+     - The CI run of 2f68d8e took 23.2 minutes in all, its makeram spec group 1194 s on 8
+       cores (40.0 minutes and 1967 s for the same rows in the run of 5ed6462 on the earlier
+       machine; the first cut's 1114 s with the macro at tt alone). The macro run is the
+       critical path (R-6); the model bench runs 300 to 322 s a corner against its 5 min
+       budget (``signoff/pending``, ``budget:model-time``).
    * - S-1
      - A one is never written with mismatch at slow NMOS and fast PMOS, cold, and no row held it.
      - high
      - The project's write-margin rows at the kit's fs process, 1.6 V, -40 C (mean - 4 sigma
        at least 100 mV).
      - wpulse, fs 1.6 V -40 C, 30 samples (CI).
-     - Met (CI run, sch): mean 281.4 mV, sigma 12.9 mV, mean - 4 sigma 229.7 mV.
+     - Met (CI run, sch): mean 277.3 mV, sigma 14.1 mV, mean - 4 sigma 220.9 mV.
    * - S-2
      - An address that meets the latch's setup can still pulse the old row's word line; the
        bench changed its inputs 9.7 ns before each edge.
@@ -159,10 +160,11 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - Access and macro benches (ext); wpulse at fs, 30 samples (CI).
      - Gaps on the extracted bit 15 at every corner: see DR-1 (smallest WWL low to FB high
        164 ps, ff), and at the six crossings before R-8 (design notes): access bench smallest
-       137 ps (ext), decoder bench WWL low to FB high 73 ps at fs 1.95 V 85 C (sch). Write pulse
-       at fs 1.6 V -40 C, 30 samples (CI run, sch): mean 0.617 ns, sigma 0.100 ns, mean + 4
-       sigma 1.016 ns, met; t_wpulse1 0.495..0.866 ns, t_wpulse0 0.224..0.256 ns (0.900, 0.223
-       and 1.794 ns before R-8).
+       137 ps (ext), decoder bench WWL low to FB high 73 ps at fs 1.95 V 85 C (sch); with the lvt
+       cell 135 ps and 70 ps. Write pulse at fs 1.6 V -40 C, 30 samples (CI run, sch, with the
+       drawn row loads of R-11): mean 0.728 ns, sigma 0.102 ns, mean + 4 sigma 1.136 ns, met;
+       t_wpulse1 0.604..0.975 ns, t_wpulse0 0.255..0.292 ns (0.900, 0.223 and 1.794 ns before
+       R-8).
    * - R-5
      - The column periphery, not the array, set the standby current (3.30 of 3.32 uA at ff).
      - medium
@@ -179,10 +181,12 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        coarser step limit was tried and rejected, as it moved a gap by 30 ps (design notes,
        attempts).
      - CI run time; macro run time a corner.
-     - Not met: each macro run took 18.5 to 19.3 minutes of analysis in this CI run (19.4 to
-       19.7 in the last landing's), against the 15 minute budget, with bit 15 extracted (25.3
-       minutes at sf before the fix). CI took 40.0 minutes in all, its makeram spec group
-       1967 s, under the 120 minute limit but over the 30 minutes aimed at. Open.
+     - Met in the CI run of 2f68d8e: each macro run took 659 to 685 s of analysis (11.0 to
+       11.4 minutes) with bit 15 extracted, against the 15 minute budget; CI took 23.2 minutes
+       in all, its makeram spec group 1194 s, within the 30 minutes aimed at. The same deck
+       took 18.5 to 19.3 minutes in the CI run of 5ed6462 (19.4 to 19.7 in the landing
+       before, 25.3 minutes at sf before the fix) on the earlier machine: the figure follows
+       the machine, and a slower one would miss the budget again.
    * - R-7
      - The review record and the results were spread over two folders and unlabelled by source.
      - low
@@ -242,7 +246,9 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - Fixed. fs 1.6 V -40 C: t_wpulse_ns mean 0.617, sigma 0.100 ns before (CI), 0.618, 0.099
        with the lvt loads, 0.728, 0.102 with the drawn wires too (mean + 4 sigma 1.135 ns);
        write margin mean 281.4, sigma 12.9 mV before, 277.3, 14.1 after. ss 1.6 V 85 C:
-       0.359, 0.025 ns before, 0.462, 0.025 after. CI figures: README.
+       0.359, 0.025 ns before, 0.462, 0.025 after. The CI run of 2f68d8e gave the same
+       figures at fs and ss 85 C, and at ss -40 C mean 0.642, sigma 0.060 ns (0.503, 0.067
+       before); every write-pulse row met.
    * - R-12
      - A mismatch sample that cannot be written with the full 4.5 ns pulse stops the wpulse run
        with an error, so the rows report "not measured" rather than a failing figure.

@@ -40,9 +40,9 @@ output latch inverts, Q=1. Inputs are valid from 1.5 ns before the rising edge (
 
 ## Results
 
-The figures below are those of the CI run (`.ci/run` on a clean clone of 5ed6462, with an
-empty HOME, 40.0 minutes in all): `signoff run signoff/column.toml` ended SIGNOFF PASS and
-`signoff run signoff/makeram.toml` SIGNOFF PASS. The makeram spec group took 1967 s on 8
+The figures below are those of the CI run (`.ci/run` on a clean clone of 2f68d8e, with an
+empty HOME, 23.2 minutes in all): `signoff run signoff/column.toml` ended SIGNOFF PASS and
+`signoff run signoff/makeram.toml` SIGNOFF PASS. The makeram spec group took 1194 s on 8
 cores. signoff prints these rows as "met on the schematic" because the other blocks are
 schematics; its run folders hold the extracted column (`netlists/column.spice`, "extracted by
 Magic"). The source column says what was simulated: **ext** is the macro with the drawn column
@@ -58,8 +58,8 @@ mismatch samples.
 | function_corners | bits_ok 512 | tt, ss, ff, fs, sf | 512 at each | ext | met |
 | read_access | at most 4.0 ns | ss -40 C, ss 85 C | 1.624, 1.592 ns | ext | met |
 | read_access_stretch | at most 2.5 ns | ss -40 C, ss 85 C | 1.624, 1.592 ns | ext | met |
-| write_pulse ss -40 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V -40 C | mean 0.503, sigma 0.067: 0.772 ns | sch | met |
-| write_pulse ss 85 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V 85 C | mean 0.359, sigma 0.025: 0.460 ns | sch | met |
+| write_pulse ss -40 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V -40 C | mean 0.642, sigma 0.060: 0.884 ns | sch | met |
+| write_pulse ss 85 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V 85 C | mean 0.462, sigma 0.025: 0.562 ns | sch | met |
 | hold_snm ss -40 C | mean - 4 sigma at least 200 mV | ss 1.6 V -40 C | mean 587.9, sigma 10.3: 546.8 mV | sch | met |
 | hold_snm ss 85 C | mean - 4 sigma at least 200 mV | ss 1.6 V 85 C | mean 590.4, sigma 10.6: 547.9 mV | sch | met |
 | hold_snm ff -40 C | mean - 4 sigma at least 200 mV | ff 1.6 V -40 C | mean 529.1, sigma 10.6: 486.6 mV | sch | met |
@@ -75,8 +75,8 @@ mismatch samples.
 | ctrl_setup_slack, ctrl_hold_slack | at least 0 ns | ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5 % derate | setup 0.000 (latches borrow), hold 0.287 ns | routed | met |
 | ctrl_route | 0 violations | - | 0 | routed | met |
 | ctrl_power | at least 0.1 uW | tt_025C_1v80 Liberty, 100 MHz | 138.4 uW | routed | met |
-| write margin fs (project row) | mean - 4 sigma at least 100 mV | fs 1.6 V -40 C | mean 281.4, sigma 12.9: 229.7 mV | sch | met |
-| write pulse fs (project row) | mean + 4 sigma at most 3.0 ns | fs 1.6 V -40 C | mean 0.617, sigma 0.100: 1.016 ns | sch | met |
+| write margin fs (project row) | mean - 4 sigma at least 100 mV | fs 1.6 V -40 C | mean 277.3, sigma 14.1: 220.9 mV | sch | met |
+| write pulse fs (project row) | mean + 4 sigma at most 3.0 ns | fs 1.6 V -40 C | mean 0.728, sigma 0.102: 1.136 ns | sch | met |
 | column_read0 (signoff/column.toml) | at most 1.5 ns | tt, ss, ff | 0.536, 0.849, 0.397 ns | ext, column alone | met |
 
 The model's rows compare its read access with the access sequence run on the macro at the same
@@ -93,11 +93,15 @@ The write margin is Q's level through the access device with the loop open, less
 (`wpulse.write_margin_mv`). The end-of-cycle gaps at bit 15, measured on the extracted column,
 are in `doc/design_review.rst` (DR-1, DR-3, R-4); the smallest at any corner is 147 ps, SAE
 low to RWL low at ff. The crossings of supply, temperature and process outside the locked
-corners are in `doc/design-notes.md`. Open items (a budget missed by the macro bench and by the
-model bench, a crossing that signoff cannot run, a hold test not run) are on `signoff/pending`;
-each macro run took 18.5 to 19.3 minutes and each model bench run 9.4 to 9.7 minutes of ngspice.
-The commits after that run change only README.md, doc/ and `signoff/pending`, and add the
-model's parameter files of the other corners (`model/params/`).
+corners are in `doc/design-notes.md`. Each macro run took 659 to 685 s of analysis (11.0 to
+11.4 minutes, within its 15-minute budget) and each model bench run 300 to 322 s (5.0 to 5.4
+minutes, against 5). Open items (the model bench's time budget, a crossing that signoff cannot
+run) are on `signoff/pending`. The write-pulse rows are measured with the drawn column's wire
+loads on the bench's row since R-11, which lengthened them by about 0.1 ns
+(`doc/design_review.rst`). The pins bench, the macro's sequence with its inputs at exactly the
+setup and hold limits at the pins, read 512 of 512 bits at ss 1.6 V -40 C and ff 1.95 V -40 C
+(`signoff sim`, ext; R-9). The commits after that run change only README.md, doc/ and
+`signoff/pending`.
 
 ## Layout
 

@@ -137,9 +137,9 @@ cycle WWL is high for about 4.5 ns.
 
 | condition | mean | sigma | mean + 4 sigma | source |
 |---|---|---|---|---|
-| ss, 1.6 V, -40 C | 0.503 ns | 0.067 ns | 0.772 ns | wpulse bench, 30 samples, sch |
-| ss, 1.6 V, 85 C | 0.359 ns | 0.025 ns | 0.460 ns | wpulse bench, 30 samples, sch |
-| fs, 1.6 V, -40 C | 0.617 ns | 0.100 ns | 1.016 ns | wpulse bench, 30 samples, sch |
+| ss, 1.6 V, -40 C | 0.642 ns | 0.060 ns | 0.884 ns | wpulse bench, 30 samples, sch |
+| ss, 1.6 V, 85 C | 0.462 ns | 0.025 ns | 0.562 ns | wpulse bench, 30 samples, sch |
+| fs, 1.6 V, -40 C | 0.728 ns | 0.102 ns | 1.136 ns | wpulse bench, 30 samples, sch |
 
 | corner | nominal cell, model | row 15 of the drawn column | source |
 |---|---|---|---|
@@ -188,7 +188,7 @@ read back correctly at tt (retention bench, ext). No lower voltage was run.
 | hold SNM, mean - 4 sigma | ss, 1.6 V, 85 C | 547.9 mV (mean 590.4, sigma 10.6) | snm bench, 30 samples, sch |
 | hold SNM, mean - 4 sigma | ff, 1.6 V, -40 C | 486.6 mV (mean 529.1, sigma 10.6) | snm bench, 30 samples, sch |
 | hold SNM, mean - 4 sigma | ff, 1.6 V, 85 C | 474.0 mV (mean 517.2, sigma 10.8) | snm bench, 30 samples, sch |
-| write level above I2's trip, mean - 4 sigma | fs, 1.6 V, -40 C | 229.7 mV (mean 281.4, sigma 12.9) | wpulse bench, 30 samples, sch |
+| write level above I2's trip, mean - 4 sigma | fs, 1.6 V, -40 C | 220.9 mV (mean 277.3, sigma 14.1) | wpulse bench, 30 samples, sch |
 | RBL above the sense trip, worst leakage pattern | ff | 855.2 mV (trip 1.085 V) | rbl bench, ext |
 | smallest end-of-cycle gap at bit 15 | tt, ss, ff, fs, sf | 190, 293, 147, 235, 179 ps | macro bench, ext |
 

@@ -363,12 +363,14 @@ OPEN) printed the same figures; it runs the macro bench at tt alone for now.
 
 ## Attempts at missed limits
 
-Every row of the specification and of the project is met in the CI run of this landing (see
-README). `signoff/pending` holds the project's own open items only: the budget below, the
-wire-corner crossing that signoff cannot run, and an ngspice hold test not yet run (R-9).
+Every row of the specification and of the project is met in the CI run of 2f68d8e (see
+README). `signoff/pending` holds the project's own open items only: the model bench's time
+budget below and the wire-corner crossing that signoff cannot run.
 
-One budget of the architecture is missed: the macro bench's 15 minutes a run at one thread
-(R-6). Run side by side with other jobs on the 8-core machine, as CI runs it:
+The macro bench's 15 minutes a run at one thread (R-6) was missed until the CI run of 2f68d8e,
+where each macro run took 659 to 685 s of analysis (11.0 to 11.4 min) with the deck unchanged;
+that run was on a faster machine than the earlier ones, so the budget is met on this machine
+only. The attempts, run side by side with other jobs on the 8-core machine, as CI runs it:
 
 | attempt | change | macro at sf, wall time | figures |
 |---|---|---|---|
@@ -377,15 +379,17 @@ One budget of the architecture is missed: the macro bench's 15 minutes a run at 
 | 2 | step limit 0.25 or 0.5 ns | 13 to 15 % shorter again | gap_fb_wden_ns moved by 30 ps (0.576 to 0.546), rejected |
 | 3 | shorter idle before the first edge and tail | about 1.5 % (estimated) | not applied |
 
-In this landing's CI run, with the lvt cell of R-8, each macro run took 1109 to 1158 s of
-analysis (18.5 to 19.3 min). The rest of the time is device evaluation: about 54,800 Newton iterations over 11,500 time
-points for about 3,300 transistors. The sequence itself (66 cycles: reset, checkerboard,
+In the CI run of 5ed6462, with the lvt cell of R-8, each macro run took 1109 to 1158 s of
+analysis (18.5 to 19.3 min); in that of 2f68d8e, 659 to 685 s. The rest of the time is device
+evaluation: about 54,800 Newton iterations over 11,500 time points for about 3,300 transistors. The sequence itself (66 cycles: reset, checkerboard,
 inverse in two passes, read-back) is what the function rows need, so it is kept. The bench's
 `minutes` in signoff/makeram.toml is 30.
 
-A second budget is missed: the model bench's 5 minutes a corner. In the CI run it took 562 to
-579 s of ngspice a corner (at ss: the block runs 228 s, the write-pulse search on the extracted
-column 83 s, the access reference on the macro 251 s).
+A second budget is missed: the model bench's 5 minutes a corner. In the CI run of 5ed6462 it
+took 562 to 579 s of ngspice a corner (at ss: the block runs 228 s, the write-pulse search on
+the extracted column 83 s, the access reference on the macro 251 s). In the CI run of 2f68d8e,
+on the faster machine, it took 300 to 322 s from its first file to its last (at ss: block runs
+104 s, search 46 s, access reference 150 s), still over the budget at four corners of five.
 
 | attempt | change | effect |
 |---|---|---|
