@@ -18,7 +18,7 @@ VVDDI vddi 0 {vdd}
 
 * save what the probes read
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(d0) v(xdut.xctrl.xtime.lopen) v(xdut.al0) v(xdut.dl0)
++ v(d0) v(xdut.xctrl.xtime.lopen)
 .tran 0.1n {t_end}
 
 .control

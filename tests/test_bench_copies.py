@@ -8,9 +8,8 @@ extraction in cells/column_sch.spice: each word line 16 columns of one column's 
 column's.
 """
 
-import statistics
-
 import re
+import statistics
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
