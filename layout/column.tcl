@@ -1,5 +1,7 @@
 # Column layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Tile pitch and rows
 set tile_width 4.55
 set tile_height 2.70
@@ -21,88 +23,36 @@ array set tile_x {
 # Metal2 lines down the column
 array set tile_m2 {wbl 0.28 vdda 1.00 vss 2.95 rbl 4.27}
 
-proc tile_box {x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-}
-
-proc tile_paint {layer x1 y1 x2 y2} {
-    tile_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc tile_cut {layer x y size} {
-    set half [expr {$size / 2.0}]
-    tile_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Stack li to met2
 proc tile_stack {x y} {
-    tile_paint m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    tile_cut mcon $x $y 0.17
-    tile_cut via1 $x $y 0.26
+    draw::paint m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    draw::cut mcon $x $y 0.17
+    draw::cut via1 $x $y 0.26
 }
 
 # Gate contact
 # The generator's pads are 0.33 um of poly, too wide for gates 0.44 um apart; this one has the
 # 0.08 um overlap above and below the licon only.
 proc tile_gate_pad {x y} {
-    tile_paint poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    tile_cut pc $x $y 0.17
-    tile_paint li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-}
-
-# Generate one device cell
-proc tile_device {cell kind params} {
-    global tile_gate
-    load $cell -silent
-    units internal
-    set p [sky130::${kind}_defaults]
-    foreach {key value} $params { dict set p $key $value }
-    sky130::${kind}_draw $p
-    units microns
-
-    # Find the gate in the cell
-    select top cell
-    set bounds [box values]
-    select clear
-    if {[string match *pfet* $kind]} {
-        select area pfet
-    } elseif {[string match *lvt* $kind]} {
-        select area nfetlvt
-    } else {
-        select area nfet
-    }
-    set gate [select bbox]
-    select clear
-    set tile_gate($cell) [list [expr {[lindex $gate 0] - [lindex $bounds 0]}] \
-                               [expr {[lindex $gate 1] - [lindex $bounds 1]}] \
-                               [expr {[lindex $gate 2] - [lindex $gate 0]}]]
-}
-
-# Place a device by its gate's centre and bottom
-proc tile_place {cell x y} {
-    global tile_gate
-    lassign $tile_gate($cell) dx dy length
-    set left [expr {$x - $length / 2.0 - $dx}]
-    set bottom [expr {$y - $dy}]
-    tile_box $left $bottom $left $bottom
-    getcell $cell
+    draw::paint poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    draw::cut pc $x $y 0.17
+    draw::paint li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
 }
 
 proc tile_devices {} {
     set common {guard 0 viasrc 0 viadrn 0 viagate 0 nf 1 m 1}
 
     # Access device, gate contact below
-    tile_device tile_mna sky130_fd_pr__nfet_01v8_lvt \
+    draw::device tile_mna sky130_fd_pr__nfet_01v8_lvt \
         [concat $common {w 0.6 l 0.5 topc 0 botc 1 polycov 50}]
 
     # N1, F, N2 fingers, R2, R1, all lvt under one implant
-    tile_device tile_mn sky130_fd_pr__nfet_01v8_lvt \
+    draw::device tile_mn sky130_fd_pr__nfet_01v8_lvt \
         [concat $common {w 0.42 l 0.15 topc 0 botc 0}]
 
     # P1, P2
     # Their gate contacts are drawn here: the generator grows the n-well around its own.
-    tile_device tile_mp sky130_fd_pr__pfet_01v8 \
+    draw::device tile_mp sky130_fd_pr__pfet_01v8 \
         [concat $common {w 0.42 l 0.5 topc 0 botc 0}]
 }
 
@@ -116,15 +66,15 @@ proc tile_draw {} {
     # XMN2 is two 0.42 fingers around qb (XMN2A, XMN2B), so the whole N row is 0.42 wide and
     # shares every junction. The access device's
     # extra 0.18 of width hangs below the row, to keep it 0.34 from the n-well.
-    tile_place tile_mna $tile_x(a) [expr {$nrow - 0.18}]
+    draw::place tile_mna $tile_x(a) [expr {$nrow - 0.18}]
     foreach device {n1 f n2a n2b r2 r1} {
-        tile_place tile_mn $tile_x($device) $nrow
+        draw::place tile_mn $tile_x($device) $nrow
     }
-    tile_place tile_mp $tile_x(p1) $prow
-    tile_place tile_mp $tile_x(p2) $prow
+    draw::place tile_mp $tile_x(p1) $prow
+    draw::place tile_mp $tile_x(p2) $prow
 
     # Draw the n-well
-    tile_paint nwell [expr {$tile_x(ntap) - 0.325}] [expr {$nrow + 0.83}] \
+    draw::paint nwell [expr {$tile_x(ntap) - 0.325}] [expr {$nrow + 0.83}] \
                      [expr {$tile_x(pqb) + 0.325}] [expr {$nrow + 1.87}]
 
     # Contact F and R1 below the N row
@@ -135,100 +85,100 @@ proc tile_draw {} {
     # Contact P1 below the P row
     set p1 $tile_x(p1)
     set p1pad [expr {$prow - 0.32}]
-    tile_paint poly [expr {$p1 - 0.135}] $p1pad [expr {$p1 + 0.135}] [expr {$prow + 0.05}]
+    draw::paint poly [expr {$p1 - 0.135}] $p1pad [expr {$p1 + 0.135}] [expr {$prow + 0.05}]
     tile_gate_pad $p1 $p1pad
 
     # Contact P2 above the P row
     set p2 $tile_x(p2)
     set p2pad [expr {$prow + 0.74}]
-    tile_paint poly [expr {$p2 - 0.135}] [expr {$prow + 0.50}] [expr {$p2 + 0.135}] $p2pad
+    draw::paint poly [expr {$p2 - 0.135}] [expr {$prow + 0.50}] [expr {$p2 + 0.135}] $p2pad
     tile_gate_pad $p2 $p2pad
 
     # Contact R2 beside the P row
     set r2 $tile_x(r2)
     set r2pad [expr {$prow + 0.185}]
-    tile_paint poly [expr {$r2 - 0.075}] [expr {$nrow + 0.50}] [expr {$r2 + 0.075}] $r2pad
+    draw::paint poly [expr {$r2 - 0.075}] [expr {$nrow + 0.50}] [expr {$r2 + 0.075}] $r2pad
     tile_gate_pad $r2 $r2pad
 
     # Join N1 to P1
     set n1 $tile_x(n1)
-    tile_paint poly [expr {$n1 - 0.075}] [expr {$nrow + 0.50}] [expr {$n1 + 0.075}] [expr {$prow + 0.05}]
+    draw::paint poly [expr {$n1 - 0.075}] [expr {$nrow + 0.50}] [expr {$n1 + 0.075}] [expr {$prow + 0.05}]
 
     # Join N2 fingers to P2
     set n2a $tile_x(n2a)
-    tile_paint poly [expr {$n2a - 0.075}] [expr {$nrow + 0.50}] [expr {$n2a + 0.075}] [expr {$prow - 0.10}]
-    tile_paint poly [expr {$n2a - 0.075}] [expr {$nrow + 0.50}] [expr {$tile_x(n2b) + 0.075}] [expr {$nrow + 0.65}]
+    draw::paint poly [expr {$n2a - 0.075}] [expr {$nrow + 0.50}] [expr {$n2a + 0.075}] [expr {$prow - 0.10}]
+    draw::paint poly [expr {$n2a - 0.075}] [expr {$nrow + 0.50}] [expr {$tile_x(n2b) + 0.075}] [expr {$nrow + 0.65}]
 
     # Wire q
     set strap [expr {$tile_x(pq) - 0.11}]
-    tile_paint li [expr {$tile_x(qa) - 0.085}] [expr {$nrow + 0.27}] [expr {$tile_x(qn) + 0.085}] [expr {$nrow + 0.44}]
-    tile_paint li $strap [expr {$nrow + 0.27}] [expr {$strap + 0.17}] [expr {$prow + 0.30}]
-    tile_paint li [expr {$tile_x(pq) - 0.085}] [expr {$prow + 0.20}] [expr {$tile_x(pq) + 0.085}] [expr {$prow + 0.825}]
-    tile_paint li [expr {$tile_x(pq) - 0.085}] [expr {$prow + 0.655}] [expr {$p2 + 0.165}] [expr {$prow + 0.825}]
+    draw::paint li [expr {$tile_x(qa) - 0.085}] [expr {$nrow + 0.27}] [expr {$tile_x(qn) + 0.085}] [expr {$nrow + 0.44}]
+    draw::paint li $strap [expr {$nrow + 0.27}] [expr {$strap + 0.17}] [expr {$prow + 0.30}]
+    draw::paint li [expr {$tile_x(pq) - 0.085}] [expr {$prow + 0.20}] [expr {$tile_x(pq) + 0.085}] [expr {$prow + 0.825}]
+    draw::paint li [expr {$tile_x(pq) - 0.085}] [expr {$prow + 0.655}] [expr {$p2 + 0.165}] [expr {$prow + 0.825}]
 
     # Wire qb
     set qb $tile_x(qb)
-    tile_paint li [expr {$qb - 0.085}] [expr {$nrow + 0.30}] [expr {$qb + 0.085}] [expr {$prow + 0.30}]
-    tile_paint li [expr {$p1 - 0.165}] [expr {$prow - 0.405}] [expr {$qb + 0.085}] [expr {$prow - 0.235}]
-    tile_paint li [expr {$qb - 0.085}] [expr {$r2pad - 0.085}] [expr {$r2 + 0.165}] [expr {$r2pad + 0.085}]
+    draw::paint li [expr {$qb - 0.085}] [expr {$nrow + 0.30}] [expr {$qb + 0.085}] [expr {$prow + 0.30}]
+    draw::paint li [expr {$p1 - 0.165}] [expr {$prow - 0.405}] [expr {$qb + 0.085}] [expr {$prow - 0.235}]
+    draw::paint li [expr {$qb - 0.085}] [expr {$r2pad - 0.085}] [expr {$r2 + 0.165}] [expr {$r2pad + 0.085}]
 
     # Draw the word lines
     foreach {low high} {-0.76 -0.53 -0.39 -0.16 -0.02 0.21} {
-        tile_paint m1 0 [expr {$nrow + $low}] $tile_width [expr {$nrow + $high}]
+        draw::paint m1 0 [expr {$nrow + $low}] $tile_width [expr {$nrow + $high}]
     }
 
     # Tap WWL
     set a $tile_x(a)
-    tile_paint li [expr {$a - 0.085}] [expr {$nrow - 0.40}] [expr {$a + 0.085}] [expr {$nrow + 0.18}]
-    tile_cut mcon $a [expr {$nrow + 0.095}] 0.17
+    draw::paint li [expr {$a - 0.085}] [expr {$nrow - 0.40}] [expr {$a + 0.085}] [expr {$nrow + 0.18}]
+    draw::cut mcon $a [expr {$nrow + 0.095}] 0.17
 
     # Tap FB
-    tile_cut mcon $tile_x(f) $pad 0.17
+    draw::cut mcon $tile_x(f) $pad 0.17
 
     # Tap RWL
     set r1 $tile_x(r1)
-    tile_paint li [expr {$r1 - 0.085}] [expr {$nrow - 0.73}] [expr {$r1 + 0.085}] [expr {$nrow - 0.25}]
-    tile_cut mcon $r1 [expr {$nrow - 0.645}] 0.17
+    draw::paint li [expr {$r1 - 0.085}] [expr {$nrow - 0.73}] [expr {$r1 + 0.085}] [expr {$nrow - 0.25}]
+    draw::cut mcon $r1 [expr {$nrow - 0.645}] 0.17
 
     # Tap the bitlines
     set stack [expr {$nrow + 0.48}]
     foreach contact {wbl vss1 vss2 rbl} {
         set x $tile_x($contact)
-        tile_paint li [expr {$x - 0.085}] [expr {$nrow + 0.30}] [expr {$x + 0.085}] [expr {$stack + 0.085}]
-        tile_cut mcon $x $stack 0.17
+        draw::paint li [expr {$x - 0.085}] [expr {$nrow + 0.30}] [expr {$x + 0.085}] [expr {$stack + 0.085}]
+        draw::cut mcon $x $stack 0.17
     }
     tile_stack $tile_x(wbl) $stack
     tile_stack $tile_x(rbl) $stack
 
     # Tap VSS
-    tile_paint m1 [expr {$tile_x(vss1) - 0.16}] [expr {$stack - 0.13}] [expr {$tile_x(vss2) + 0.16}] [expr {$stack + 0.13}]
-    tile_cut via1 $tile_m2(vss) $stack 0.26
+    draw::paint m1 [expr {$tile_x(vss1) - 0.16}] [expr {$stack - 0.13}] [expr {$tile_x(vss2) + 0.16}] [expr {$stack + 0.13}]
+    draw::cut via1 $tile_m2(vss) $stack 0.26
 
     # Tap VDDA
     set supply [expr {$prow + 0.21}]
-    tile_paint m1 [expr {$tile_x(ntap) - 0.16}] [expr {$supply - 0.13}] [expr {$tile_x(vdda) + 0.16}] [expr {$supply + 0.13}]
-    tile_cut mcon $tile_x(vdda) $supply 0.17
-    tile_cut mcon $tile_x(ntap) $supply 0.17
-    tile_cut via1 $tile_m2(vdda) $supply 0.26
+    draw::paint m1 [expr {$tile_x(ntap) - 0.16}] [expr {$supply - 0.13}] [expr {$tile_x(vdda) + 0.16}] [expr {$supply + 0.13}]
+    draw::cut mcon $tile_x(vdda) $supply 0.17
+    draw::cut mcon $tile_x(ntap) $supply 0.17
+    draw::cut via1 $tile_m2(vdda) $supply 0.26
 
     # Draw the n-tap
     set ntap $tile_x(ntap)
-    tile_paint nsd [expr {$ntap - 0.145}] [expr {$supply - 0.205}] [expr {$ntap + 0.145}] [expr {$supply + 0.205}]
-    tile_cut nsc $ntap $supply 0.17
-    tile_paint li [expr {$ntap - 0.085}] [expr {$supply - 0.165}] [expr {$ntap + 0.085}] [expr {$supply + 0.165}]
+    draw::paint nsd [expr {$ntap - 0.145}] [expr {$supply - 0.205}] [expr {$ntap + 0.145}] [expr {$supply + 0.205}]
+    draw::cut nsc $ntap $supply 0.17
+    draw::paint li [expr {$ntap - 0.085}] [expr {$supply - 0.165}] [expr {$ntap + 0.085}] [expr {$supply + 0.165}]
 
     # Draw the p-tap
     set ptap $tile_x(ptap)
     set tap [expr {$nrow + 0.895}]
     set vss2 $tile_x(vss2)
-    tile_paint psd [expr {$ptap - 0.205}] [expr {$tap - 0.145}] [expr {$ptap + 0.205}] [expr {$tap + 0.145}]
-    tile_cut psc $ptap $tap 0.17
-    tile_paint li [expr {$vss2 - 0.085}] [expr {$nrow + 0.30}] [expr {$vss2 + 0.085}] [expr {$tap + 0.085}]
-    tile_paint li [expr {$vss2 - 0.085}] [expr {$tap - 0.085}] [expr {$ptap + 0.165}] [expr {$tap + 0.085}]
+    draw::paint psd [expr {$ptap - 0.205}] [expr {$tap - 0.145}] [expr {$ptap + 0.205}] [expr {$tap + 0.145}]
+    draw::cut psc $ptap $tap 0.17
+    draw::paint li [expr {$vss2 - 0.085}] [expr {$nrow + 0.30}] [expr {$vss2 + 0.085}] [expr {$tap + 0.085}]
+    draw::paint li [expr {$vss2 - 0.085}] [expr {$tap - 0.085}] [expr {$ptap + 0.165}] [expr {$tap + 0.085}]
 
     # Draw the metal2 lines
     foreach line {wbl vdda vss rbl} {
-        tile_paint m2 [expr {$tile_m2($line) - 0.13}] 0 [expr {$tile_m2($line) + 0.13}] $tile_height
+        draw::paint m2 [expr {$tile_m2($line) - 0.13}] 0 [expr {$tile_m2($line) + 0.13}] $tile_height
     }
 }
 
@@ -239,87 +189,43 @@ proc tile_draw {} {
 # differ in W sit 0.035 um further apart (periph::step).
 namespace eval periph {}
 
-# ------------------------------------------------------------------------------------------------
-# Painting (um)
-# ------------------------------------------------------------------------------------------------
-proc periph::bx {x1 y1 x2 y2} {
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-}
-proc periph::r {layer x1 y1 x2 y2} {
-    periph::bx $x1 $y1 $x2 $y2
-    paint $layer
-}
-proc periph::er {layer x1 y1 x2 y2} {
-    periph::bx $x1 $y1 $x2 $y2
-    erase $layer
-}
-proc periph::sq {layer x y s} {
-    set h [expr {$s / 2.0}]
-    periph::r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc periph::lab {name layer x1 y1 x2 y2} {
-    periph::bx $x1 $y1 $x2 $y2
-    label $name c $layer
-}
 # wire of width w from (x1,y1) to (x2,y2), horizontal or vertical, ends extended by w/2
 proc periph::w {layer w x1 y1 x2 y2} {
     set h [expr {$w / 2.0}]
     if {abs($y1 - $y2) < 0.0001} {
-        periph::r $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
+        draw::paint $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
     } else {
-        periph::r $layer [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
+        draw::paint $layer [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
     }
 }
 # gate contact: licon 0.17 on poly 0.27 x 0.33; li 0.33 x 0.17 (h) or 0.17 x 0.33 (v)
 proc periph::gpad {x y {dir h}} {
-    periph::r poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    periph::sq pc $x $y 0.17
+    draw::paint poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    draw::cut pc $x $y 0.17
     if {$dir eq "h"} {
-        periph::r li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+        draw::paint li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
     } else {
-        periph::r li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+        draw::paint li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
     }
 }
 # li to met1: mcon, met1 0.23 x 0.29; the wire on it gives the met1 its area
 proc periph::mcon {x y} {
-    periph::sq mcon $x $y 0.17
-    periph::r m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    draw::cut mcon $x $y 0.17
+    draw::paint m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
 }
 # met1 to met2: via1 (Magic's 0.26), met1 and met2 0.26 x 0.32
 proc periph::via1 {x y} {
-    periph::sq via1 $x $y 0.26
-    periph::r m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    periph::r m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw::cut via1 $x $y 0.26
+    draw::paint m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw::paint m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 # met2 to met3: via2 (Magic's 0.28), met2 0.28 x 0.37, met3 0.33
 proc periph::via2 {x y} {
-    periph::sq via2 $x $y 0.28
-    periph::r m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    periph::sq m3 $x $y 0.33
+    draw::cut via2 $x $y 0.28
+    draw::paint m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    draw::cut m3 $x $y 0.33
 }
 
-# ------------------------------------------------------------------------------------------------
-# Devices
-# ------------------------------------------------------------------------------------------------
-# One nfet or pfet (01v8) of W w, L l, gate centre at x gx, diffusion from yb to yb + w: no guard
-# ring, no gate contacts (drawn here), li on the diffusion contacts only.
-proc periph::dev {type w l gx yb} {
-    set parent [cellname list self]
-    load periph_tmpdev -silent
-    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    foreach {k v} [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0] {
-        dict set p $k $v
-    }
-    sky130::sky130_fd_pr__${type}_01v8_draw $p
-    load $parent -silent
-    set yc [format %.3fum [expr {$yb + $w / 2.0}]]
-    getcell periph_tmpdev child 0 0 parent [format %.3fum $gx] $yc
-    flatten -doinplace
-    select clear
-    cellname delete periph_tmpdev
-}
 # A chain of devices sharing diffusion contacts. x0: the first contact's centre; devs: a list of
 # {w l}; align b: diffusions from y up, t: from y down.
 proc periph::chain {type x0 align y devs} {
@@ -331,7 +237,7 @@ proc periph::chain {type x0 align y devs} {
         set stepped [expr {$prev ne {} && abs([lindex $prev 0] - $w) > 0.001}]
         if {$stepped} { set gx [expr {$gx + 0.035}] }
         if {$align eq "b"} {set yb $y} else {set yb [expr {$y - $w}]}
-        periph::dev $type $w $l $gx $yb
+        draw::flat_device sky130_fd_pr__${type}_01v8 $w $l $gx $yb
         if {$stepped} {
             periph::step $type [expr {$pg + [lindex $prev 1] / 2.0}] [expr {$gx - $l / 2.0}] \
                 [lindex $prev 0] $w $align $y
@@ -350,17 +256,17 @@ proc periph::step {type el er wl wr align y0} {
     if {$wl < $wr} {set ws $wl; set wt $wr; set et $er; set es $el} else {set ws $wr; set wt $wl; set et $el; set es $er}
     set sg [expr {$es > $et ? 1.0 : -1.0}]
     set cm [expr {$el + 0.16}]
-    periph::er $k $el $y0 $er [expr {$y0 + $g * $wt}]
-    periph::er li $el [expr {$y0 - $g * 0.1}] $er [expr {$y0 + $g * ($wt + 0.1)}]
-    periph::r $d $el $y0 $er [expr {$y0 + $g * $wt}]
-    periph::er $d [expr {$et + $sg * 0.25}] [expr {$y0 + $g * $ws}] $es [expr {$y0 + $g * ($ws + 0.27)}]
-    periph::r $k [expr {$cm - 0.085}] [expr {$y0 + $g * 0.06}] [expr {$cm + 0.085}] [expr {$y0 + $g * ($ws - 0.06)}]
+    draw::erase $k $el $y0 $er [expr {$y0 + $g * $wt}]
+    draw::erase li $el [expr {$y0 - $g * 0.1}] $er [expr {$y0 + $g * ($wt + 0.1)}]
+    draw::paint $d $el $y0 $er [expr {$y0 + $g * $wt}]
+    draw::erase $d [expr {$et + $sg * 0.25}] [expr {$y0 + $g * $ws}] $es [expr {$y0 + $g * ($ws + 0.27)}]
+    draw::paint $k [expr {$cm - 0.085}] [expr {$y0 + $g * 0.06}] [expr {$cm + 0.085}] [expr {$y0 + $g * ($ws - 0.06)}]
     set upper [expr {$wt - 0.06 - ($ws + 0.31) >= 0.17}]
     if {$upper} {
-        periph::r $k [expr {$cm - 0.085}] [expr {$y0 + $g * ($ws + 0.31)}] [expr {$cm + 0.085}] [expr {$y0 + $g * ($wt - 0.06)}]
+        draw::paint $k [expr {$cm - 0.085}] [expr {$y0 + $g * ($ws + 0.31)}] [expr {$cm + 0.085}] [expr {$y0 + $g * ($wt - 0.06)}]
     }
     set lt [expr {$upper ? $wt + 0.02 : $ws + 0.02}]
-    periph::r li [expr {$cm - 0.085}] [expr {$y0 - $g * 0.02}] [expr {$cm + 0.085}] [expr {$y0 + $g * $lt}]
+    draw::paint li [expr {$cm - 0.085}] [expr {$y0 - $g * 0.02}] [expr {$cm + 0.085}] [expr {$y0 + $g * $lt}]
 }
 
 # ------------------------------------------------------------------------------------------------
@@ -410,47 +316,47 @@ proc periphery_draw {} {
     # --- gate contacts in channel 1
     periph::gpad 0.46 $A                                ;# WDEN (MN4)
     periph::gpad 1.455 $A                               ;# DL (MN1)
-    periph::r poly 0.865 [expr {$n1b - 0.1}] 1.015 $B   ;# dlb: MN3 down, MP3 up, one contact
-    periph::r poly 0.725 [expr {$B - 0.075}] 1.015 [expr {$B + 0.075}]
-    periph::r poly 0.725 [expr {$p2t + 0.1}] 0.875 $B
+    draw::paint poly 0.865 [expr {$n1b - 0.1}] 1.015 $B   ;# dlb: MN3 down, MP3 up, one contact
+    draw::paint poly 0.725 [expr {$B - 0.075}] 1.015 [expr {$B + 0.075}]
+    draw::paint poly 0.725 [expr {$p2t + 0.1}] 0.875 $B
     periph::gpad 0.87 $B
-    periph::r poly 1.165 [expr {$p2t + 0.1}] 1.315 $C   ;# wdenb (MP4)
+    draw::paint poly 1.165 [expr {$p2t + 0.1}] 1.315 $C   ;# wdenb (MP4)
     periph::gpad 1.24 $C
-    periph::r poly 2.34 [expr {$n1b - 0.1}] 2.49 [expr {$sbt + 0.1}]   ;# WDEN: MN2 and MP2
+    draw::paint poly 2.34 [expr {$n1b - 0.1}] 2.49 [expr {$sbt + 0.1}]   ;# WDEN: MN2 and MP2
     periph::gpad 2.535 $B v
-    periph::r poly 2.78 [expr {$sbt + 0.1}] 2.98 $C                   ;# DL (MP1 wdrv)
+    draw::paint poly 2.78 [expr {$sbt + 0.1}] 2.98 $C                   ;# DL (MP1 wdrv)
     periph::gpad 2.84 $C
-    periph::r poly 3.35 [expr {$n1b - 0.1}] 4.08 [expr {$p2t + 0.1}]   ;# RBL: sense MN1 and MP1
+    draw::paint poly 3.35 [expr {$n1b - 0.1}] 4.08 [expr {$p2t + 0.1}]   ;# RBL: sense MN1 and MP1
     periph::gpad 3.45 $A
     # --- gate contacts below P2 (the short devices' free side): WPRE_B, PRE_B, keeper (SO)
-    periph::r poly 1.64 [expr {$p2b - 0.1}] 1.79 $py
+    draw::paint poly 1.64 [expr {$p2b - 0.1}] 1.79 $py
     periph::gpad 1.695 $py v
-    periph::r poly 2.08 [expr {$p2b - 0.1}] 2.23 $py
+    draw::paint poly 2.08 [expr {$p2b - 0.1}] 2.23 $py
     periph::gpad 2.175 $py v
-    periph::r poly 2.555 [expr {$p2b - 0.1}] 3.555 [expr {$py + 0.165}]
+    draw::paint poly 2.555 [expr {$p2b - 0.1}] 3.555 [expr {$py + 0.165}]
     periph::gpad 3.3 $py v
 
     # --- VSS: N1 sources up to the tap row
-    periph::r li 1.09 [expr {$n1b + 1.0}] 1.26 $ytap
-    periph::r li 2.55 [expr {$n1b + 0.44}] 2.72 $ytap
+    draw::paint li 1.09 [expr {$n1b + 1.0}] 1.26 $ytap
+    draw::paint li 2.55 [expr {$n1b + 0.44}] 2.72 $ytap
     # --- VDD: P2 sources and the sub-row's, one li line (down to the rail through 3.715, below)
-    periph::r li 1.85 [expr {$p2b + 0.86}] 2.02 [expr {$sbb - 0.19}]
-    periph::r li 2.55 [expr {$sbb - 0.02}] 2.72 [expr {$sbb - 0.19}]
-    periph::r li 1.85 [expr {$sbb - 0.36}] 3.80 [expr {$sbb - 0.19}]
+    draw::paint li 1.85 [expr {$p2b + 0.86}] 2.02 [expr {$sbb - 0.19}]
+    draw::paint li 2.55 [expr {$sbb - 0.02}] 2.72 [expr {$sbb - 0.19}]
+    draw::paint li 1.85 [expr {$sbb - 0.36}] 3.80 [expr {$sbb - 0.19}]
     # --- WBL: stub, N1 drain (MN4), P2 drain (MP4, MP5)
     set yw [expr {$n1b + 0.655}]
     set yp [expr {$p2t - 0.46}]
-    periph::r m2 0.21 $yw 0.35 0
+    draw::paint m2 0.21 $yw 0.35 0
     periph::mcon 0.28 $yw
     periph::via1 0.28 $yw
     periph::w m2 0.14 0.28 $yw 1.72 $yw
     periph::w m2 0.14 1.72 $yw 1.72 $yp
-    periph::r m2 1.345 [expr {$yp - 0.16}] 1.79 [expr {$yp + 0.16}]
+    draw::paint m2 1.345 [expr {$yp - 0.16}] 1.79 [expr {$yp + 0.16}]
     periph::mcon 1.475 $yp
     periph::via1 1.475 $yp
     # --- RBL: stub, the sense gates' contact, P2 drain (rblpre MP1, MP2)
     set yr [expr {$p2b + 0.69}]
-    periph::r m2 4.20 $yw 4.34 0
+    draw::paint m2 4.20 $yw 4.34 0
     periph::w m2 0.14 4.27 $yw 3.52 $yw
     periph::w m2 0.14 3.52 $yw 3.52 $yr
     periph::mcon 3.52 $A
@@ -477,7 +383,7 @@ proc periphery_draw {} {
     periph::via2 2.76 $C
     # --- dlb: MN1 drain, MN3/MP3 gates, MP1 drain; met1 along R
     periph::mcon 1.635 [expr {$n1b + 0.235}]
-    periph::r m1 1.52 [expr {$n1b + 0.055}] 2.02 [expr {$n1b + 0.305}]
+    draw::paint m1 1.52 [expr {$n1b + 0.055}] 2.02 [expr {$n1b + 0.305}]
     periph::w m1 0.14 1.95 [expr {$n1b + 0.235}] 1.95 $R
     periph::w m1 0.14 0.87 $R 3.125 $R
     periph::w m1 0.14 0.87 $R 0.87 $B
@@ -485,15 +391,15 @@ proc periphery_draw {} {
     periph::w m1 0.14 3.125 $R 3.125 [expr {$sbt - 0.15}]
     periph::mcon 3.125 [expr {$sbt - 0.15}]
     # --- wdenb: MN2 drain to MP2 drain, and MP4's gate, in li
-    periph::r li 2.11 [expr {$sbt - 0.02}] 2.28 [expr {$n1b + 0.02}]
-    periph::r li 1.075 [expr {$C - 0.085}] 2.28 [expr {$C + 0.085}]
+    draw::paint li 2.11 [expr {$sbt - 0.02}] 2.28 [expr {$n1b + 0.02}]
+    draw::paint li 1.075 [expr {$C - 0.085}] 2.28 [expr {$C + 0.085}]
     # --- SO: the sense drains, and the keeper's gate below P2, in li
     set yo [expr {$A - 0.47}]
-    periph::r li 3.84 [expr {$yo - 0.085}] 4.01 [expr {$n1b + 0.02}]
-    periph::r li 3.84 [expr {$yo - 0.085}] 4.31 [expr {$yo + 0.085}]
-    periph::r li 4.14 [expr {$yo - 0.085}] 4.31 [expr {$p2t + 0.02}]
-    periph::r li 4.14 [expr {$p2b - 0.02}] 4.31 [expr {$py + 0.085}]
-    periph::r li 3.215 [expr {$py - 0.085}] 4.31 [expr {$py + 0.085}]
+    draw::paint li 3.84 [expr {$yo - 0.085}] 4.01 [expr {$n1b + 0.02}]
+    draw::paint li 3.84 [expr {$yo - 0.085}] 4.31 [expr {$yo + 0.085}]
+    draw::paint li 4.14 [expr {$yo - 0.085}] 4.31 [expr {$p2t + 0.02}]
+    draw::paint li 4.14 [expr {$p2b - 0.02}] 4.31 [expr {$py + 0.085}]
+    draw::paint li 3.215 [expr {$py - 0.085}] 4.31 [expr {$py + 0.085}]
     # --- WPRE_B, PRE_B: to their lines (met3 at py and py - 0.63)
     periph::mcon 1.695 $py
     periph::via1 1.695 $py
@@ -509,8 +415,8 @@ proc periphery_draw {} {
     periph::chain pfet 1.90 b $p3b {{0.42 0.2} {0.42 0.15} {0.84 0.2} {0.84 0.15} {0.84 0.15}}
     # P3's outer ends trimmed by 0.02 (0.04 beyond the contact, 0.06 above and below it), so that
     # the n-well encloses them by 0.18 within the width
-    periph::er pdiff 0.16 $p3b 0.18 [expr {$p3b + 1.68}]
-    periph::er pdiff 4.36 $p3b 4.38 [expr {$p3b + 0.84}]
+    draw::erase pdiff 0.16 $p3b 0.18 [expr {$p3b + 1.68}]
+    draw::erase pdiff 4.36 $p3b 4.38 [expr {$p3b + 0.84}]
     # N4: Q|n2|VSS|n1|n2 (MN7, MN4) and VSS|n2|b2|saeb|n1|SAE|a2|SO|VSS|SAE|saeb (MN5, MN6, MN3, MN2, MN1)
     periph::chain nfet 0.35 t $n4t {{0.84 0.15} {0.42 0.15}}
     periph::chain nfet 2.0 t $n4t {{0.42 0.15} {0.42 0.15} {0.84 0.15} {0.84 0.15} {0.42 0.15}}
@@ -518,23 +424,23 @@ proc periphery_draw {} {
     # --- gates across channel 2, and their contacts
     set gt [expr {$p3b - 0.1}]
     set gb [expr {$n4t + 0.1}]
-    periph::r poly 0.45 $gb 0.65 $gt            ;# n2: MP7, MN7
+    draw::paint poly 0.45 $gb 0.65 $gt            ;# n2: MP7, MN7
     periph::gpad 0.57 $D
-    periph::r poly 0.97 $gb 1.175 $gt           ;# n1: MP4, MN4
+    draw::paint poly 0.97 $gb 1.175 $gt           ;# n1: MP4, MN4
     periph::gpad 1.07 $V
-    periph::r poly 2.045 $gb 2.295 $gt          ;# n2: MP5, MN5
+    draw::paint poly 2.045 $gb 2.295 $gt          ;# n2: MP5, MN5
     periph::gpad 2.16 $D
-    periph::r poly 2.535 $J 2.685 $gt           ;# SAE: MP6 across to MN3
-    periph::r poly 2.535 [expr {$J - 0.165}] 3.21 [expr {$J + 0.165}]
-    periph::r poly 3.06 $gb 3.21 $J
+    draw::paint poly 2.535 $J 2.685 $gt           ;# SAE: MP6 across to MN3
+    draw::paint poly 2.535 [expr {$J - 0.165}] 3.21 [expr {$J + 0.165}]
+    draw::paint poly 3.06 $gb 3.21 $J
     periph::gpad 2.9 $J
-    periph::r poly 3.01 $U 3.21 $gt             ;# saeb: MP3
+    draw::paint poly 3.01 $U 3.21 $gt             ;# saeb: MP3
     periph::gpad 3.11 $U
-    periph::r poly 2.585 $gb 2.735 $D           ;# saeb: MN6
+    draw::paint poly 2.585 $gb 2.735 $D           ;# saeb: MN6
     periph::gpad 2.66 $D
-    periph::r poly 3.50 $gb 3.65 $gt            ;# SO: MP2, MN2
+    draw::paint poly 3.50 $gb 3.65 $gt            ;# SO: MP2, MN2
     periph::gpad 3.575 $V
-    periph::r poly 3.94 $gb 4.125 $gt           ;# SAE: MP1, MN1
+    draw::paint poly 3.94 $gb 4.125 $gt           ;# SAE: MP1, MN1
     periph::gpad 4.03 $J
     # --- drains across the channel on met1: Q, n2, n1, saeb
     foreach {xp xn x} {0.305 0.35 0.34  1.32 1.265 1.30  2.845 2.895 2.87  4.235 4.27 4.25} {
@@ -543,15 +449,15 @@ proc periphery_draw {} {
         periph::w m1 0.14 $x [expr {$p3b + 0.21}] $x [expr {$n4t - 0.21}]
     }
     # --- n2 (li at D), n1 (li at V), saeb (li at U and D), SAE (li at J)
-    periph::r li 0.405 [expr {$D - 0.085}] 2.325 [expr {$D + 0.085}]
+    draw::paint li 0.405 [expr {$D - 0.085}] 2.325 [expr {$D + 0.085}]
     periph::mcon 1.30 $D
-    periph::r li 0.905 [expr {$V - 0.085}] 2.955 [expr {$V + 0.085}]
+    draw::paint li 0.905 [expr {$V - 0.085}] 2.955 [expr {$V + 0.085}]
     periph::mcon 2.87 $V
-    periph::r li 2.945 [expr {$U - 0.085}] 4.335 [expr {$U + 0.085}]
+    draw::paint li 2.945 [expr {$U - 0.085}] 4.335 [expr {$U + 0.085}]
     periph::mcon 4.25 $U
-    periph::r li 2.495 [expr {$D - 0.085}] 4.335 [expr {$D + 0.085}]
+    draw::paint li 2.495 [expr {$D - 0.085}] 4.335 [expr {$D + 0.085}]
     periph::mcon 4.25 $D
-    periph::r li 2.735 [expr {$J - 0.085}] 4.195 [expr {$J + 0.085}]
+    draw::paint li 2.735 [expr {$J - 0.085}] 4.195 [expr {$J + 0.085}]
     # --- SAE: to its line (met3 at J)
     periph::mcon 3.75 $J
     periph::via1 3.75 $J
@@ -567,18 +473,18 @@ proc periphery_draw {} {
     periph::via1 3.575 $V
     # --- Q: down to the bottom edge on met2
     periph::via1 0.34 [expr {$n4t - 0.21}]
-    periph::r m2 0.27 $ybot 0.41 [expr {$n4t - 0.21}]
+    draw::paint m2 0.27 $ybot 0.41 [expr {$n4t - 0.21}]
 
     # --- VDD: met1 rail over an n-tap row between P2 and P3; sources of P2 and P3 to it
-    periph::r m1 0 [expr {$yv - 0.13}] $W [expr {$yv + 0.13}]
-    periph::r nsd 1.70 [expr {$yv - 0.145}] 4.30 [expr {$yv + 0.145}]
-    periph::r nsc 1.82 [expr {$yv - 0.085}] 4.18 [expr {$yv + 0.085}]
-    periph::r li 1.74 [expr {$yv - 0.085}] 4.26 [expr {$yv + 0.085}]
-    foreach x {2.10 2.60 3.10 3.60 4.10} { periph::sq mcon $x $yv 0.17 }
-    periph::r li 1.815 [expr {$p3b + 0.44}] 1.985 $yv
-    periph::r li 3.71 [expr {$p3b + 0.86}] 3.88 $yv
-    periph::r li 0.725 [expr {$p3b + 1.70}] 0.895 [expr {$yv + 0.085}]
-    periph::sq mcon 0.81 $yv 0.17
+    draw::paint m1 0 [expr {$yv - 0.13}] $W [expr {$yv + 0.13}]
+    draw::paint nsd 1.70 [expr {$yv - 0.145}] 4.30 [expr {$yv + 0.145}]
+    draw::paint nsc 1.82 [expr {$yv - 0.085}] 4.18 [expr {$yv + 0.085}]
+    draw::paint li 1.74 [expr {$yv - 0.085}] 4.26 [expr {$yv + 0.085}]
+    foreach x {2.10 2.60 3.10 3.60 4.10} { draw::cut mcon $x $yv 0.17 }
+    draw::paint li 1.815 [expr {$p3b + 0.44}] 1.985 $yv
+    draw::paint li 3.71 [expr {$p3b + 0.86}] 3.88 $yv
+    draw::paint li 0.725 [expr {$p3b + 1.70}] 0.895 [expr {$yv + 0.085}]
+    draw::cut mcon 0.81 $yv 0.17
     periph::mcon 0.58 [expr {$p2b + 0.24}]
     periph::w m1 0.14 0.58 [expr {$p2b + 0.24}] 0.58 $yv
     periph::mcon 3.715 [expr {$p2b + 0.21}]
@@ -586,36 +492,36 @@ proc periphery_draw {} {
     # --- VSS: met1 rails over p-tap rows at the top and the bottom, joined on met2 (x 3.15);
     # the stub at the array's VSS line (x 2.95) lands on the top rail
     foreach y [list $ytap $yg] {
-        periph::r m1 0 [expr {$y - 0.24}] $W [expr {$y + 0.24}]
-        periph::r psd 0.15 [expr {$y - 0.145}] 4.40 [expr {$y + 0.145}]
-        periph::r psc 0.27 [expr {$y - 0.085}] 4.28 [expr {$y + 0.085}]
-        periph::r li 0.19 [expr {$y - 0.085}] 4.36 [expr {$y + 0.085}]
-        for {set x 0.40} {$x < 4.3} {set x [expr {$x + 0.48}]} { periph::sq mcon $x $y 0.17 }
+        draw::paint m1 0 [expr {$y - 0.24}] $W [expr {$y + 0.24}]
+        draw::paint psd 0.15 [expr {$y - 0.145}] 4.40 [expr {$y + 0.145}]
+        draw::paint psc 0.27 [expr {$y - 0.085}] 4.28 [expr {$y + 0.085}]
+        draw::paint li 0.19 [expr {$y - 0.085}] 4.36 [expr {$y + 0.085}]
+        for {set x 0.40} {$x < 4.3} {set x [expr {$x + 0.48}]} { draw::cut mcon $x $y 0.17 }
         periph::via1 3.15 $y
     }
-    periph::r m2 2.88 $ytap 3.02 0
+    draw::paint m2 2.88 $ytap 3.02 0
     periph::via1 2.95 $ytap
     periph::w m2 0.14 3.15 $ytap 3.15 $yg
     foreach x {0.805 2.0 3.81} {
-        periph::r li [expr {$x - 0.085}] [expr {$n4t - 0.44}] [expr {$x + 0.085}] $yg
+        draw::paint li [expr {$x - 0.085}] [expr {$n4t - 0.44}] [expr {$x + 0.085}] $yg
     }
     # --- control lines, met3 across the full width
     foreach y [list $A $C $py [expr {$py - 0.63}] $J] {
-        periph::r m3 0 [expr {$y - 0.15}] $W [expr {$y + 0.15}]
+        draw::paint m3 0 [expr {$y - 0.15}] $W [expr {$y + 0.15}]
     }
     # --- n-well (VDD) over P2 and P3, within the width
-    periph::r nwell 0 [expr {$n1b - 0.945}] $W [expr {$p3b - 1.0}]
-    periph::er nwell -0.3 [expr {$ybot - 1}] 0 1
-    periph::er nwell $W [expr {$ybot - 1}] [expr {$W + 0.3}] 1
+    draw::paint nwell 0 [expr {$n1b - 0.945}] $W [expr {$p3b - 1.0}]
+    draw::erase nwell -0.3 [expr {$ybot - 1}] 0 1
+    draw::erase nwell $W [expr {$ybot - 1}] [expr {$W + 0.3}] 1
 
     # --- labels: the column's ports (met3 lines, met1 rails, met2 Q)
     foreach {name y} [list WDEN $A DL $C WPRE_B $py PRE_B [expr {$py - 0.63}] SAE $J] {
-        periph::lab $name metal3 0.05 [expr {$y - 0.1}] 0.45 [expr {$y + 0.1}]
+        draw::label $name metal3 0.05 [expr {$y - 0.1}] 0.45 [expr {$y + 0.1}]
     }
-    periph::lab VDD metal1 0.05 [expr {$yv - 0.1}] 0.45 [expr {$yv + 0.1}]
-    periph::lab VSS metal1 0.05 [expr {$ytap - 0.16}] 0.45 [expr {$ytap + 0.16}]
-    periph::lab VSS metal1 0.05 [expr {$yg - 0.16}] 0.45 [expr {$yg + 0.16}]
-    periph::lab Q metal2 0.29 [expr {$ybot + 0.05}] 0.39 [expr {$ybot + 0.35}]
+    draw::label VDD metal1 0.05 [expr {$yv - 0.1}] 0.45 [expr {$yv + 0.1}]
+    draw::label VSS metal1 0.05 [expr {$ytap - 0.16}] 0.45 [expr {$ytap + 0.16}]
+    draw::label VSS metal1 0.05 [expr {$yg - 0.16}] 0.45 [expr {$yg + 0.16}]
+    draw::label Q metal2 0.29 [expr {$ybot + 0.05}] 0.39 [expr {$ybot + 0.35}]
 
     snap $sn
     units $u
@@ -631,7 +537,7 @@ proc tile_joins {periphery} {
         if {abs([dict get $periphery ${net}_x] - $x) > 0.001} {
             error "column.tcl: the periphery's $net stub is not under the array's line"
         }
-        tile_paint m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $tile_channel
+        draw::paint m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $tile_channel
     }
 }
 
@@ -650,7 +556,7 @@ proc tile_column {} {
     # Place the array, row 0 at the bottom
     for {set row 0} {$row < 16} {incr row} {
         set y [expr {$tile_channel + $row * $tile_height}]
-        tile_box 0 $y 0 $y
+        draw::box 0 $y 0 $y
         getcell tile_bitcell
         identify tile_row$row
     }
@@ -660,13 +566,13 @@ proc tile_column {} {
     for {set row 0} {$row < 16} {incr row} {
         set base [expr {$tile_channel + $row * $tile_height + $tile_nrow}]
         foreach {name low high} {RWL -0.76 -0.53 FB -0.39 -0.16 WWL -0.02 0.21} {
-            tile_box 0.02 [expr {$base + $low}] 0.3 [expr {$base + $high}]
+            draw::box 0.02 [expr {$base + $low}] 0.3 [expr {$base + $high}]
             label $name$row c metal1
         }
     }
     foreach {name line} {WBL wbl RBL rbl VSS vss VDDA vdda} {
         set x $tile_m2($line)
-        tile_box [expr {$x - 0.13}] [expr {$top - 0.4}] [expr {$x + 0.13}] [expr {$top - 0.1}]
+        draw::box [expr {$x - 0.13}] [expr {$top - 0.4}] [expr {$x + 0.13}] [expr {$top - 0.1}]
         label $name c metal2
     }
 }
