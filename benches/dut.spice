@@ -26,11 +26,9 @@ Xl_q13 q13 0 0 vddi vddi ql13 sky130_fd_sc_hd__inv_1
 Xl_q14 q14 0 0 vddi vddi ql14 sky130_fd_sc_hd__inv_1
 Xl_q15 q15 0 0 vddi vddi ql15 sky130_fd_sc_hd__inv_1
 
-* include the macro's blocks (bit 15 is column, bits 0 to 14 column_sch)
+* include the macro's blocks
 .include ../cells/makeram.spice
 .include ../cells/ctrl.spice
 .include ../cells/core.spice
 .include ../cells/decoder.spice
-.include ../cells/dummyrow.spice
 .include ../cells/column.spice
-.include ../cells/column_sch.spice

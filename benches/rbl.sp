@@ -112,7 +112,7 @@ Xboff lo 0 0 vdd vdd rwloff sky130_fd_sc_hd__buf_2
 Xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14 fb15
 + rwl0 rwl1 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff
-+ dl wden wpreb preb sae q rbl wbl vdd vdd 0 column
++ 0 vdd 0 dl wden wpreb preb sae q rbl wbl vdd vdd 0 column
 Xload q 0 0 vdd vdd qn sky130_fd_sc_hd__inv_1
 
 * probe the sense trip on the column's own sense: RBL is forced through a resistor that is

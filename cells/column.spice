@@ -2,7 +2,7 @@
 .subckt column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ DL WDEN WPRE_B PRE_B SAE Q RBL WBL VDD VDDA VSS
++ WWLD FBD RWLD DL WDEN WPRE_B PRE_B SAE Q RBL WBL VDD VDDA VSS
 * array, row 0 nearest the periphery
 Xc0 WWL0 FB0 RWL0 WBL RBL VDDA VSS bitcell
 Xc1 WWL1 FB1 RWL1 WBL RBL VDDA VSS bitcell
@@ -20,6 +20,9 @@ Xc12 WWL12 FB12 RWL12 WBL RBL VDDA VSS bitcell
 Xc13 WWL13 FB13 RWL13 WBL RBL VDDA VSS bitcell
 Xc14 WWL14 FB14 RWL14 WBL RBL VDDA VSS bitcell
 Xc15 WWL15 FB15 RWL15 WBL RBL VDDA VSS bitcell
+* dummy tile above row 15: a row's gate load on the dummy lines, its WBL on VSS and its RBL
+* its own, so it shares no bitline with the array
+Xcd WWLD FBD RWLD VSS rbld VDDA VSS bitcell
 * periphery
 Xwd WBL DL WDEN WPRE_B VDD VSS wdrv
 Xpre RBL PRE_B SO VDD rblpre

@@ -1,9 +1,11 @@
 * Row decoder
+* Two predecoders, a row driver for each row, and the dummy row's driver, which every enable
+* fires.
 .subckt decoder AL3 AL2 AL1 AL0 RWLEN WWLEN FBEN
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + FB0 FB1 FB2 FB3 FB4 FB5 FB6 FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15
-+ ROWS_LOW VDD VSS
++ WWLD RWLD FBD VDD VSS
 XPH AL3 AL2 ph0 ph1 ph2 ph3 VDD VSS predec
 XPL AL1 AL0 pl0 pl1 pl2 pl3 VDD VSS predec
 XR0 ph0 pl0 RWLEN WWLEN FBEN WWL0 RWL0 FB0 VDD VSS rowdrv
@@ -22,15 +24,5 @@ XR12 ph3 pl0 RWLEN WWLEN FBEN WWL12 RWL12 FB12 VDD VSS rowdrv
 XR13 ph3 pl1 RWLEN WWLEN FBEN WWL13 RWL13 FB13 VDD VSS rowdrv
 XR14 ph3 pl2 RWLEN WWLEN FBEN WWL14 RWL14 FB14 VDD VSS rowdrv
 XR15 ph3 pl3 RWLEN WWLEN FBEN WWL15 RWL15 FB15 VDD VSS rowdrv
-XDUM RWLEN WWLEN ROWS_LOW VDD VSS dummyrow
-* estimated predecode wire, up the decoder past 16 row drivers (about 60 um of metal, 0.17 fF/um);
-* goes away when drawn. The strobes' own wire up the decoder is estimated in core.spice.
-CPH0 ph0 VSS 10f
-CPH1 ph1 VSS 10f
-CPH2 ph2 VSS 10f
-CPH3 ph3 VSS 10f
-CPL0 pl0 VSS 10f
-CPL1 pl1 VSS 10f
-CPL2 pl2 VSS 10f
-CPL3 pl3 VSS 10f
+XRD VDD VDD RWLEN WWLEN FBEN WWLD RWLD FBD VDD VSS rowdrv
 .ends decoder

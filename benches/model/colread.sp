@@ -80,7 +80,7 @@ XR wwl15 rwl15 fb15 bl vdda 0 rowrest
 Xcol off off off off off off off off off off off off off off off wwl15
 + on on on on on on on on on on on on on on on fb15
 + off off off off off off off off off off off off off off off rwl15
-+ dl wden wpre_b pre_b sae q rbl wbl vdd vdda 0 column
++ off on off dl wden wpre_b pre_b sae q rbl wbl vdd vdda 0 column
 Xl_q q 0 0 vddi vddi ql sky130_fd_sc_hd__inv_1
 
 * load the strobes with the other 15 columns

@@ -75,7 +75,7 @@ XR wwl15 rwl15 fb15 bl vdd 0 rowrest
 Xcol off off off off off off off off off off off off off off off wwl15
 + on on on on on on on on on on on on on on on fb15
 + off off off off off off off off off off off off off off off rwl15
-+ dl wden wpre_b wpre_b off q rbl wbl vdd vdd 0 column
++ off on off dl wden wpre_b wpre_b off q rbl wbl vdd vdd 0 column
 Xl_q q 0 0 vddi vddi ql sky130_fd_sc_hd__inv_1
 .ic v(xcol.xc0_q)=0 v(xcol.xc1_q)=0 v(xcol.xc2_q)=0 v(xcol.xc3_q)=0 v(xcol.xc4_q)=0
 + v(xcol.xc5_q)=0 v(xcol.xc6_q)=0 v(xcol.xc7_q)=0 v(xcol.xc8_q)=0 v(xcol.xc9_q)=0
