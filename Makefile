@@ -3,6 +3,7 @@
 #   make macro      the macro bench at tt (prints bits_ok and p_macro_uw)
 #   make test       the project's tests (pytest)
 #   make column_sch regenerate cells/column_sch.spice from the drawn column's extraction
+#                   (the wire loads that the wpulse benches copy; no macro bench instantiates it)
 #   make png        the column's layout as doc/column.png and doc/column_bottom.png
 #   make plots      the datasheet's curves (butterfly, access, write of a one) in doc/
 #   make clean      remove what make built
@@ -37,7 +38,8 @@ $(COLUMN_GDS): layout/column.tcl
 	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
-# Extract the drawn column, then write the schematic column with its wire loads
+# Extract the drawn column, then write the schematic column with its wire loads. Only the
+# wpulse benches use it now, for their row and bitline loads; the macro runs the drawn core.
 $(BUILD)/extracted/column.spice: $(COLUMN_GDS) cells/column.spice
 	$(SIGNOFF) extract signoff/column.toml column
 

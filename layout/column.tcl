@@ -56,9 +56,11 @@ proc tile_devices {} {
         [concat $common {w 0.42 l 0.5 topc 0 botc 0}]
 }
 
-proc tile_draw {} {
+# The dummy variant's WBL and RBL met2 stop 0.30 short of the tile's edges, so that it shares
+# no bitline with the array; its WBL is strapped to VSS on met1 and its RBL is left its own.
+proc tile_draw {cell dummy} {
     global tile_x tile_m2 tile_width tile_height tile_nrow tile_prow
-    load tile_bitcell -silent
+    load $cell -silent
     set nrow $tile_nrow
     set prow $tile_prow
 
@@ -178,7 +180,17 @@ proc tile_draw {} {
 
     # Draw the metal2 lines
     foreach line {wbl vdda vss rbl} {
-        draw::paint m2 [expr {$tile_m2($line) - 0.13}] 0 [expr {$tile_m2($line) + 0.13}] $tile_height
+        set x $tile_m2($line)
+        if {$dummy && $line in {wbl rbl}} {
+            draw::paint m2 [expr {$x - 0.13}] 0.30 [expr {$x + 0.13}] [expr {$tile_height - 0.30}]
+        } else {
+            draw::paint m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $tile_height
+        }
+    }
+
+    # Strap the dummy's WBL to the VSS tap
+    if {$dummy} {
+        draw::paint m1 [expr {$tile_x(wbl) - 0.16}] [expr {$stack - 0.13}] [expr {$tile_x(vss1) + 0.16}] [expr {$stack + 0.13}]
     }
 }
 
@@ -381,6 +393,11 @@ proc periphery_draw {} {
     periph::mcon 2.76 $C
     periph::via1 2.76 $C
     periph::via2 2.76 $C
+    draw::paint m3 1.36 [expr {$C - 0.15}] 2.76 [expr {$C + 0.15}]
+    # Bring DL down to the bottom edge on met2, beside Q
+    set xd 0.80
+    periph::w m2 0.14 $xd $C 1.36 $C
+    draw::paint m2 [expr {$xd - 0.07}] $ybot [expr {$xd + 0.07}] $C
     # --- dlb: MN1 drain, MN3/MP3 gates, MP1 drain; met1 along R
     periph::mcon 1.635 [expr {$n1b + 0.235}]
     draw::paint m1 1.52 [expr {$n1b + 0.055}] 2.02 [expr {$n1b + 0.305}]
@@ -506,7 +523,7 @@ proc periphery_draw {} {
         draw::paint li [expr {$x - 0.085}] [expr {$n4t - 0.44}] [expr {$x + 0.085}] $yg
     }
     # --- control lines, met3 across the full width
-    foreach y [list $A $C $py [expr {$py - 0.63}] $J] {
+    foreach y [list $A $py [expr {$py - 0.63}] $J] {
         draw::paint m3 0 [expr {$y - 0.15}] $W [expr {$y + 0.15}]
     }
     # --- n-well (VDD) over P2 and P3, within the width
@@ -514,19 +531,20 @@ proc periphery_draw {} {
     draw::erase nwell -0.3 [expr {$ybot - 1}] 0 1
     draw::erase nwell $W [expr {$ybot - 1}] [expr {$W + 0.3}] 1
 
-    # --- labels: the column's ports (met3 lines, met1 rails, met2 Q)
-    foreach {name y} [list WDEN $A DL $C WPRE_B $py PRE_B [expr {$py - 0.63}] SAE $J] {
+    # --- labels: the column's ports (met3 lines, met1 rails, met2 Q and DL)
+    foreach {name y} [list WDEN $A WPRE_B $py PRE_B [expr {$py - 0.63}] SAE $J] {
         draw::label $name metal3 0.05 [expr {$y - 0.1}] 0.45 [expr {$y + 0.1}]
     }
     draw::label VDD metal1 0.05 [expr {$yv - 0.1}] 0.45 [expr {$yv + 0.1}]
     draw::label VSS metal1 0.05 [expr {$ytap - 0.16}] 0.45 [expr {$ytap + 0.16}]
     draw::label VSS metal1 0.05 [expr {$yg - 0.16}] 0.45 [expr {$yg + 0.16}]
     draw::label Q metal2 0.29 [expr {$ybot + 0.05}] 0.39 [expr {$ybot + 0.35}]
+    draw::label DL metal2 [expr {$xd - 0.05}] [expr {$ybot + 0.05}] [expr {$xd + 0.05}] [expr {$ybot + 0.35}]
 
     snap $sn
     units $u
     return [dict create width $W height [format %.3f [expr {-$ybot}]] \
-                wbl_x 0.28 rbl_x 4.27 vss_x 2.95 q_x 0.34 stub_w 0.14]
+                wbl_x 0.28 rbl_x 4.27 vss_x 2.95 q_x 0.34 dl_x $xd stub_w 0.14]
 }
 
 # Join WBL, RBL and VSS to the periphery's stubs
@@ -562,12 +580,18 @@ proc tile_column {} {
     }
     set top [expr {$tile_channel + 16 * $tile_height}]
 
+    # Place the dummy tile above row 15
+    draw::box 0 $top 0 $top
+    getcell tile_dummy
+    identify tile_rowd
+
     # Label the ports
-    for {set row 0} {$row < 16} {incr row} {
+    for {set row 0} {$row <= 16} {incr row} {
         set base [expr {$tile_channel + $row * $tile_height + $tile_nrow}]
+        set suffix [expr {$row < 16 ? $row : "D"}]
         foreach {name low high} {RWL -0.76 -0.53 FB -0.39 -0.16 WWL -0.02 0.21} {
             draw::box 0.02 [expr {$base + $low}] 0.3 [expr {$base + $high}]
-            label $name$row c metal1
+            label $name$suffix c metal1
         }
     }
     foreach {name line} {WBL wbl RBL rbl VSS vss VDDA vdda} {
@@ -580,7 +604,8 @@ proc tile_column {} {
 # Build and write
 snap internal
 tile_devices
-tile_draw
+tile_draw tile_bitcell 0
+tile_draw tile_dummy 1
 tile_column
 catch {cellname delete (UNNAMED)}
 file mkdir build/layout
