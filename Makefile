@@ -4,6 +4,7 @@
 #   make test       the project's tests (pytest)
 #   make column_sch regenerate cells/column_sch.spice from the drawn column's extraction
 #                   (the wire loads that the wpulse benches copy; no macro bench instantiates it)
+#   make core       the core's layout: decoder, 16 columns and detector (build/layout/core.gds)
 #   make png        the column's layout as doc/column.png and doc/column_bottom.png
 #   make plots      the datasheet's curves (butterfly, access, write of a one) in doc/
 #   make clean      remove what make built
@@ -18,8 +19,11 @@ BUILD    := build
 CTRL_SEQ_SRC := ctrl/ctrl_seq.sv ctrl/ctrl_seq_cosim.sv
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_GDS := $(BUILD)/layout/column.gds
+ROWS_MAG := $(BUILD)/layout/decoder.mag $(BUILD)/layout/detector.mag
+CORE_GDS := $(BUILD)/layout/core.gds
+MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all clean macro test stimulus layout column_sch png plots
+.PHONY: all clean macro test stimulus layout core column_sch png plots
 
 all: $(BUILD)/ctrl_seq.vvp layout
 
@@ -31,12 +35,28 @@ $(BUILD)/ctrl_seq.vvp: $(CTRL_SEQ_SRC)
 # Draw the column with Magic's device generators
 layout: $(COLUMN_GDS)
 
-$(COLUMN_GDS): layout/column.tcl
+$(COLUMN_GDS): layout/column.tcl layout/draw.tcl
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+# Draw the decoder and the detector, then place them with 16 columns
+$(ROWS_MAG) &: layout/rows.tcl layout/draw.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $(ROWS_MAG)
+	$(MAGIC_RUN) layout/rows.tcl < /dev/null > $(BUILD)/layout/rows.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/rows.log; exit 1; }
+	@for f in $(ROWS_MAG); do test -s $$f || { echo "rows: $$f was not written"; exit 1; }; done
+
+core: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.tcl layout/draw.tcl $(COLUMN_GDS) $(ROWS_MAG)
+	rm -f $@
+	$(MAGIC_RUN) layout/core.tcl < /dev/null > $(BUILD)/layout/core.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/core.log; exit 1; }
+	@test -s $@ || { echo "core: $@ was not written"; tail -20 $(BUILD)/layout/core.log; exit 1; }
 
 # Extract the drawn column, then write the schematic column with its wire loads. Only the
 # wpulse benches use it now, for their row and bitline loads; the macro runs the drawn core.
