@@ -1,5 +1,6 @@
 # makeram build
-#   make            the controller for d_cosim and the drawn column's layout
+#   make            the controller for d_cosim, the drawn column and the drawn row periphery
+#   make rows       the row periphery's layout: decoder and detector
 #   make macro      the macro bench at tt (prints bits_ok and p_macro_uw)
 #   make test       the project's tests (pytest)
 #   make column_sch regenerate cells/column_sch.spice from the drawn column's extraction
@@ -17,10 +18,11 @@ BUILD    := build
 CTRL_SEQ_SRC := ctrl/ctrl_seq.sv ctrl/ctrl_seq_cosim.sv
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_GDS := $(BUILD)/layout/column.gds
+ROWS_GDS := $(BUILD)/layout/decoder.gds
 
-.PHONY: all clean macro test stimulus layout column_sch png plots
+.PHONY: all clean macro test stimulus layout rows column_sch png plots
 
-all: $(BUILD)/ctrl_seq.vvp layout
+all: $(BUILD)/ctrl_seq.vvp layout rows
 
 # One input vector and one output vector: the wrapper is the root module.
 $(BUILD)/ctrl_seq.vvp: $(CTRL_SEQ_SRC)
@@ -36,6 +38,17 @@ $(COLUMN_GDS): layout/column.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+# Draw the row periphery: row driver tile, predecoders, decoder and far-end detector
+rows: $(ROWS_GDS)
+
+$(ROWS_GDS): layout/rows.tcl layout/draw.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@ $(BUILD)/layout/detector.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rows.tcl < /dev/null > $(BUILD)/layout/rows.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/rows.log; exit 1; }
+	@test -s $@ -a -s $(BUILD)/layout/detector.gds \
+	  || { echo "rows: decoder.gds or detector.gds was not written"; tail -20 $(BUILD)/layout/rows.log; exit 1; }
 
 # Extract the drawn column, then write the schematic column with its wire loads
 $(BUILD)/extracted/column.spice: $(COLUMN_GDS) cells/column.spice

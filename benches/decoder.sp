@@ -1,6 +1,7 @@
 * decoder: row decoder with loaded word lines
 
-* load one row: 16 cells (WBL to VSS, RBL on a node of its own) and the row's wire
+* load one row: 16 cells (WBL to VSS, RBL on a node of its own) and the row's drawn wire
+* (cells/column_sch.spice: 16 column pitches of extracted wire, per line)
 .subckt rowload WWL RWL FB VDDA VSS
 XC0 WWL FB RWL VSS rbl VDDA VSS bitcell
 XC1 WWL FB RWL VSS rbl VDDA VSS bitcell
@@ -18,13 +19,11 @@ XC12 WWL FB RWL VSS rbl VDDA VSS bitcell
 XC13 WWL FB RWL VSS rbl VDDA VSS bitcell
 XC14 WWL FB RWL VSS rbl VDDA VSS bitcell
 XC15 WWL FB RWL VSS rbl VDDA VSS bitcell
-* wire: 16 column pitches of 3.0 um, 0.5 fF each, per line
-CWWL WWL VSS 8f
-CRWL RWL VSS 8f
-CFB FB VSS 8f
+CWWL WWL VSS 24.2f
+CRWL RWL VSS 20.4f
+CFB FB VSS 23.9f
 .ends rowload
 
-.include ../cells/dummyrow.spice
 .include ../cells/decoder.spice
 
 * power the decoder on its own supply (vdec), apart from the drivers and the cells
@@ -60,7 +59,7 @@ XDEC al3 al2 al1 al0 rwlen wwlen fben
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14 fb15
-+ rows_low vdec 0 decoder
++ wwld rwld fbd vdec 0 decoder
 XL0 wwl0 rwl0 fb0 vcell 0 rowload
 XL1 wwl1 rwl1 fb1 vcell 0 rowload
 XL2 wwl2 rwl2 fb2 vcell 0 rowload
@@ -77,29 +76,33 @@ XL12 wwl12 rwl12 fb12 vcell 0 rowload
 XL13 wwl13 rwl13 fb13 vcell 0 rowload
 XL14 wwl14 rwl14 fb14 vcell 0 rowload
 XL15 wwl15 rwl15 fb15 vcell 0 rowload
+* load the dummy lines like a row, with the far-end detector past bit 15
+XLD wwld rwld fbd vcell 0 rowload
+XDET wwld rwld fbd rows_low vdec 0 detector
+
 * drive the controller's next gate from ROWS_LOW
 XRL rows_low 0 0 vbuf vbuf rows_low_b sky130_fd_sc_hd__inv_1
 
 * start the dummy row's cells at 0 (their WBL is VSS), as after its first write
-.ic v(xdec.xdum.xc0.q)=0 v(xdec.xdum.xc0.qb)={vdd}
-.ic v(xdec.xdum.xc1.q)=0 v(xdec.xdum.xc1.qb)={vdd}
-.ic v(xdec.xdum.xc2.q)=0 v(xdec.xdum.xc2.qb)={vdd}
-.ic v(xdec.xdum.xc3.q)=0 v(xdec.xdum.xc3.qb)={vdd}
-.ic v(xdec.xdum.xc4.q)=0 v(xdec.xdum.xc4.qb)={vdd}
-.ic v(xdec.xdum.xc5.q)=0 v(xdec.xdum.xc5.qb)={vdd}
-.ic v(xdec.xdum.xc6.q)=0 v(xdec.xdum.xc6.qb)={vdd}
-.ic v(xdec.xdum.xc7.q)=0 v(xdec.xdum.xc7.qb)={vdd}
-.ic v(xdec.xdum.xc8.q)=0 v(xdec.xdum.xc8.qb)={vdd}
-.ic v(xdec.xdum.xc9.q)=0 v(xdec.xdum.xc9.qb)={vdd}
-.ic v(xdec.xdum.xc10.q)=0 v(xdec.xdum.xc10.qb)={vdd}
-.ic v(xdec.xdum.xc11.q)=0 v(xdec.xdum.xc11.qb)={vdd}
-.ic v(xdec.xdum.xc12.q)=0 v(xdec.xdum.xc12.qb)={vdd}
-.ic v(xdec.xdum.xc13.q)=0 v(xdec.xdum.xc13.qb)={vdd}
-.ic v(xdec.xdum.xc14.q)=0 v(xdec.xdum.xc14.qb)={vdd}
-.ic v(xdec.xdum.xc15.q)=0 v(xdec.xdum.xc15.qb)={vdd}
+.ic v(xld.xc0.q)=0 v(xld.xc0.qb)={vdd}
+.ic v(xld.xc1.q)=0 v(xld.xc1.qb)={vdd}
+.ic v(xld.xc2.q)=0 v(xld.xc2.qb)={vdd}
+.ic v(xld.xc3.q)=0 v(xld.xc3.qb)={vdd}
+.ic v(xld.xc4.q)=0 v(xld.xc4.qb)={vdd}
+.ic v(xld.xc5.q)=0 v(xld.xc5.qb)={vdd}
+.ic v(xld.xc6.q)=0 v(xld.xc6.qb)={vdd}
+.ic v(xld.xc7.q)=0 v(xld.xc7.qb)={vdd}
+.ic v(xld.xc8.q)=0 v(xld.xc8.qb)={vdd}
+.ic v(xld.xc9.q)=0 v(xld.xc9.qb)={vdd}
+.ic v(xld.xc10.q)=0 v(xld.xc10.qb)={vdd}
+.ic v(xld.xc11.q)=0 v(xld.xc11.qb)={vdd}
+.ic v(xld.xc12.q)=0 v(xld.xc12.qb)={vdd}
+.ic v(xld.xc13.q)=0 v(xld.xc13.qb)={vdd}
+.ic v(xld.xc14.q)=0 v(xld.xc14.qb)={vdd}
+.ic v(xld.xc15.q)=0 v(xld.xc15.qb)={vdd}
 .param vh={vdd/2}
 .tran 10p 26n
-.save v(rwlen) v(wwlen) v(rows_low) i(vdec)
+.save v(rwlen) v(wwlen) v(fben) v(rows_low) i(vdec)
 .save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 .save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 .save v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7) v(fb8) v(fb9) v(fb10) v(fb11) v(fb12) v(fb13) v(fb14) v(fb15)
@@ -107,7 +110,7 @@ XRL rows_low 0 0 vbuf vbuf rows_low_b sky130_fd_sc_hd__inv_1
 * time the strobes to the rows (50% of vdd), ROWS_LOW and the end-of-write gaps
 .meas tran t_rwl trig v(rwlen) val=vh rise=1 targ v(rwl5) val=vh rise=1
 .meas tran t_wwl trig v(wwlen) val=vh rise=1 targ v(wwl10) val=vh rise=1
-.meas tran t_fb trig v(wwlen) val=vh rise=1 targ v(fb10) val=vh fall=1
+.meas tran t_fb trig v(fben) val=vh rise=1 targ v(fb10) val=vh fall=1
 .meas tran t_rl_rd trig v(rwlen) val=vh fall=1 targ v(rows_low) val=vh rise=1 td=6n
 .meas tran t_rl_wr trig v(wwlen) val=vh fall=1 targ v(rows_low) val=vh rise=1 td=16n
 .meas tran g_wwl_fb trig v(wwl10) val=vh fall=1 targ v(fb10) val=vh rise=1 td=16n

@@ -340,6 +340,76 @@ precharge. Planted in a copy and rebuilt with `make -B layout`, it is caught by 
   transistor netlists at ss give about 0.53 ns (ctrl_time in ngspice). The SDC bounds it at
   1.2 ns (R-10). The access budget's 0.5 ns for this step is an ngspice figure.
 
+## The drawn core
+
+### Row periphery
+`layout/rows.tcl` draws the row driver tile (`rowdrv`), the 2-to-4 predecoder (`predec`), the
+decoder in the core's frame and the far-end detector in about a second (`make rows` writes
+`build/layout/decoder.gds` and `build/layout/detector.gds`). `signoff run` on a scratch
+configuration of kind analog (the four cells from `build/layout/`, `--only drc,lvs,pex`) passed
+DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction for all four.
+
+| cell | size | devices | drawn fingers |
+|---|---|---|---|
+| rowdrv | 18.40 by 2.70 um | 26 | 41 |
+| predec | 16.62 by 2.70 um | 28 | 32 |
+| decoder | 18.52 by 57.88 um (x -18.52 to 0, y -11.68 to 46.20) | 16 rows, dummy row, 2 predecoders | 761 |
+| detector | 6.95 by 3.92 um (y -1.22 to 2.70 in its frame) | 12 | 12 |
+
+Decoder and detector take 1,099 um2, 4.29 um2 a bit against their 4.5. The decoder's strip is
+wider than the floorplan's 15 um (below).
+
+### The row driver tile is 18.4 um wide, over its 15 um
+- Seen: the tile, drawn stage by stage with each stage's NMOS under its PMOS, needs 18.40 um;
+  the predecoder, in the same style, 16.62 um.
+- Cause: the tile repeats unmirrored at 2.70 um, so 0.52 um of every pitch (n-well to the NMOS
+  of the tile above) holds no device, and a gate contact between the rows needs 0.595 um (poly
+  contact 0.19 um from N and 0.235 um from P diffusion). An NMOS and a PMOS finger in one column
+  share the 1.63 um left, so the series NMOS of the RWL and WWL NAND gates (0.84 and 1.0 um)
+  stand under 0.5 um PMOS fingers, and stages whose NMOS and PMOS finger counts differ (the WWL
+  driver's 4 against 3) leave half-empty columns at the 0.49 um pitch of the L 0.2 PMOS.
+- Open: two ways are left. Mirroring the tiles in pairs shares the n-well and gives each tile
+  about 0.5 um more height for devices, at the cost of jogging odd rows' word lines back to the
+  bitcell's offsets. Placing the tall series NMOS under other stages' short PMOS, and the
+  NAND gates' PMOS over short NMOS, keeps the tile unmirrored. The predecoder needs the same.
+
+### Failures on the way
+- The generator's NMOS contacts, with fingers at the PMOS pitch of 0.49 um, sit 0.05 um apart
+  and left li slivers; each NMOS contact column is redrawn whole on its grid point.
+- KLayout found nsdm narrower than 0.38 um at every tile boundary: Magic's GDS output bridged
+  the n-tap's implant to the NMOS implant of the tile above, 0.27 um away. The n-tap now ends at
+  2.30 um, 0.49 um from it.
+- A poly join below the N row, for a fifth WWL driver finger, came 0.10 um from the PMOS gate
+  ends of the tile below. The WWL driver's NMOS is now 4 fingers of 0.625 um.
+- A via on a 0.23 um word-line stub (via pad 0.26 um) cannot face the next stub at 0.14 um, so
+  FB and WWL come down from met2 where the neighbouring stub has not started.
+- Jog vias of neighbouring lines met diagonally at 0.11 um. The pl lines are ordered so that
+  neighbours take steps two apart, and the jogs climb in 0.40 um steps.
+
+### Decoder bench on the drawn decoder
+`benches/decoder.sp` drives the decoder's new ports (WWLD, RWLD and FBD out, no dummy row). It
+loads each row and the dummy lines with 16 cells and the drawn row wire of
+`cells/column_sch.spice` (24.2 fF WWL, 20.4 fF RWL, 23.9 fF FB) and puts the detector on the
+dummy lines, on the decoder's supply, so its current is in the decoder's energy and leakage.
+FB's delay is now timed from FBEN. The figures at ff (1.95 V, 85 C) come from
+`signoff sim CONFIG decoder --corner ff -j 1` on a scratch configuration of kind analog with the
+locked file's corners, the decoder from `build/layout/decoder.gds` with `parasitics = "c"`
+(ext, 141 s), and the same with `--schematic` (sch, 99 s).
+
+| figure | ext | sch |
+|---|---|---|
+| RWLEN to RWL5 | 0.181 ns | 0.139 ns |
+| WWLEN to WWL10 | 0.226 ns | 0.201 ns |
+| FBEN to FB10 low | 0.192 ns | 0.155 ns |
+| WWL10 low to FB10 high, end of a write (at least 0.050 ns) | 0.167 ns | 0.153 ns |
+| enable low to ROWS_LOW high | 0.541 ns | 0.500 ns |
+| FB10 high to ROWS_LOW high | 0.200 ns | 0.200 ns |
+| RWL5 low to ROWS_LOW high | 0.194 ns | 0.189 ns |
+| highest unselected WWL or RWL | 3.9 mV | 2.0 mV |
+| lowest unselected FB, below VDD | 5.0 mV | 0.9 mV |
+| energy of a read, of a write | 0.872, 1.505 pJ | 0.585, 1.188 pJ |
+| standby current | 0.054 uA | 0.056 uA |
+
 ## Figures of the first cut
 
 These are superseded by README's results table: the corners, the periphery's PMOS and the
