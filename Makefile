@@ -1,10 +1,11 @@
 # makeram build
-#   make            the controller for d_cosim and the drawn column's layout
+#   make            the controller for d_cosim, the drawn column, row periphery and core
+#   make rows       the row periphery's layout: decoder and detector
+#   make core       the core's layout: decoder, 16 columns and detector (build/layout/core.gds)
 #   make macro      the macro bench at tt (prints bits_ok and p_macro_uw)
 #   make test       the project's tests (pytest)
 #   make column_sch regenerate cells/column_sch.spice from the drawn column's extraction
 #                   (the wire loads that the wpulse benches copy; no macro bench instantiates it)
-#   make core       the core's layout: decoder, 16 columns and detector (build/layout/core.gds)
 #   make png        the column's layout as doc/column.png and doc/column_bottom.png
 #   make plots      the datasheet's curves (butterfly, access, write of a one) in doc/
 #   make clean      remove what make built
@@ -19,13 +20,12 @@ BUILD    := build
 CTRL_SEQ_SRC := ctrl/ctrl_seq.sv ctrl/ctrl_seq_cosim.sv
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_GDS := $(BUILD)/layout/column.gds
-ROWS_MAG := $(BUILD)/layout/decoder.mag $(BUILD)/layout/detector.mag
+ROWS_GDS := $(BUILD)/layout/decoder.gds
 CORE_GDS := $(BUILD)/layout/core.gds
-MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all clean macro test stimulus layout core column_sch png plots
+.PHONY: all clean macro test stimulus layout rows core column_sch png plots
 
-all: $(BUILD)/ctrl_seq.vvp layout
+all: $(BUILD)/ctrl_seq.vvp layout rows core
 
 # One input vector and one output vector: the wrapper is the root module.
 $(BUILD)/ctrl_seq.vvp: $(CTRL_SEQ_SRC)
@@ -42,19 +42,23 @@ $(COLUMN_GDS): layout/column.tcl layout/draw.tcl
 	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
-# Draw the decoder and the detector, then place them with 16 columns
-$(ROWS_MAG) &: layout/rows.tcl layout/draw.tcl
-	@mkdir -p $(BUILD)/layout
-	rm -f $(ROWS_MAG)
-	$(MAGIC_RUN) layout/rows.tcl < /dev/null > $(BUILD)/layout/rows.log 2>&1 \
-	  || { tail -20 $(BUILD)/layout/rows.log; exit 1; }
-	@for f in $(ROWS_MAG); do test -s $$f || { echo "rows: $$f was not written"; exit 1; }; done
+# Draw the row periphery: row driver tile, predecoders, decoder and far-end detector
+rows: $(ROWS_GDS)
 
+$(ROWS_GDS): layout/rows.tcl layout/draw.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@ $(BUILD)/layout/detector.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rows.tcl < /dev/null > $(BUILD)/layout/rows.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/rows.log; exit 1; }
+	@test -s $@ -a -s $(BUILD)/layout/detector.gds \
+	  || { echo "rows: decoder.gds or detector.gds was not written"; tail -20 $(BUILD)/layout/rows.log; exit 1; }
+
+# Place 16 columns between the decoder and the detector
 core: $(CORE_GDS)
 
-$(CORE_GDS): layout/core.tcl layout/draw.tcl $(COLUMN_GDS) $(ROWS_MAG)
+$(CORE_GDS): layout/core.tcl layout/draw.tcl $(COLUMN_GDS) $(ROWS_GDS)
 	rm -f $@
-	$(MAGIC_RUN) layout/core.tcl < /dev/null > $(BUILD)/layout/core.log 2>&1 \
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(BUILD)/layout/core.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/core.log; exit 1; }
 	@test -s $@ || { echo "core: $@ was not written"; tail -20 $(BUILD)/layout/core.log; exit 1; }
 
