@@ -16,6 +16,13 @@ namespace eval core {
     variable q_x 0.34
     variable dl_x 0.80
     variable strobes {WDEN -2.00 WPRE_B -6.17 PRE_B -6.80 SAE -9.37}
+    variable vdd_rail -6.67
+
+    # Decoder side: its VDD met2 line is met at this height, clear of the strobes, and
+    # joined to the VDD rail down the keep-out
+    variable decoder_vdd_y -4.00
+    variable keep_out_x -0.20
+    variable predecoder_wells {-1.30 -9.79 -7.90 -0.43 -4.86 -3.50}
 
     # Met3 lines across the top, clear of the dummy tile's poly (up to 46.395)
     variable vdda_strap {46.45 46.75}
@@ -54,19 +61,32 @@ proc core::via2 {x y} {
     draw::cut m3 $x $y 0.33
 }
 
-# Bring a met2 or met3 pin of a placed cell to (x, y) on met3: a vertical run from the pin's
-# centre, then a horizontal one, each 0.30 wide
-proc core::pin_to {pin dx dy x y} {
-    lassign $pin layer x1 y1 x2 y2
-    set px [expr {$dx + ($x1 + $x2) / 2.0}]
-    set py [expr {$dy + ($y1 + $y2) / 2.0}]
+# Via from met1 to met2, with both metals' pads
+proc core::via1 {x y} {
+    draw::cut via1 $x $y 0.26
+    draw::paint m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw::paint m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# Centre of a placed cell's met2 or met3 pin in the core's frame, brought up to met3
+proc core::pin_at {cell name dx dy} {
+    lassign [core::pin $cell $name] layer x1 y1 x2 y2
+    set x [expr {$dx + ($x1 + $x2) / 2.0}]
+    set y [expr {$dy + ($y1 + $y2) / 2.0}]
     switch $layer {
-        metal2 { core::via2 $px $py }
+        metal2 { core::via2 $x $y }
         metal3 {}
-        default { error "core.tcl: a pin on $layer, not on met2 or met3" }
+        default { error "core.tcl: the pin $name of $cell is on $layer, not on met2 or met3" }
     }
-    draw::paint m3 [expr {$px - 0.15}] [expr {min($py, $y) - 0.15}] [expr {$px + 0.15}] [expr {max($py, $y) + 0.15}]
-    draw::paint m3 [expr {min($px, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($px, $x) + 0.15}] [expr {$y + 0.15}]
+    return [list $x $y]
+}
+
+# A met3 wire 0.30 wide through a list of points, each step horizontal or vertical
+proc core::path {points} {
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        draw::paint m3 [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+                       [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
+    }
 }
 
 proc core::draw {} {
@@ -81,6 +101,10 @@ proc core::draw {} {
     variable q_x
     variable dl_x
     variable strobes
+    variable vdd_rail
+    variable decoder_vdd_y
+    variable keep_out_x
+    variable predecoder_wells
     variable vdda_strap
     variable rows_low_line
 
@@ -99,6 +123,14 @@ proc core::draw {} {
     ::magic::select cell decoder_0
     set left [lindex [::magic::box values] 0]
     ::magic::select clear
+
+    # Close the gap between the predecoders' n-wells and the periphery's band at x = 0, which is
+    # under the n-well spacing. Both wells are on VDD, so they merge. The lower fill reaches up
+    # into the band by the n-well's minimum width, and back over its predecoder far enough that
+    # the notch it leaves is as wide.
+    foreach {left_end low high} $predecoder_wells {
+        draw::paint nwell $left_end $low 0.10 $high
+    }
 
     # Run the strobes over the decoder to the left edge
     foreach {name y} $strobes {
@@ -120,15 +152,38 @@ proc core::draw {} {
     # Return ROWS_LOW from the detector to the left edge
     lassign $rows_low_line low high
     set y [expr {($low + $high) / 2.0}]
-    core::pin_to [core::pin detector ROWS_LOW] $array_right $dummy_bottom $left $y
+    lassign [core::pin_at detector ROWS_LOW $array_right $dummy_bottom] rows_low_x rows_low_y
+    core::path [list $rows_low_x $rows_low_y $rows_low_x $y $left $y]
     draw::label ROWS_LOW metal3 [expr {$left + 0.05}] [expr {$y - 0.10}] [expr {$left + 0.45}] [expr {$y + 0.10}]
 
-    # Join the detector's VSS to bit 15's VSS line over the dummy tile
-    set vss [core::pin detector VSS]
-    set y [expr {$dummy_bottom + ([lindex $vss 2] + [lindex $vss 4]) / 2.0}]
-    set x [expr {$pitch * ($columns - 1) + $vss_x}]
-    core::pin_to $vss $array_right $dummy_bottom $x $y
-    core::via2 $x $y
+    # Join the detector's VSS to bit 15's VSS line
+    lassign [core::pin_at detector VSS $array_right $dummy_bottom] x y
+    set line [expr {$pitch * ($columns - 1) + $vss_x}]
+    core::path [list $x $y $line $y]
+    core::via2 $line $y
+
+    # Bring the periphery's VDD rail out past bit 15 and up to the detector's VDD, between
+    # its VSS and ROWS_LOW pins, so that the three routes never cross
+    lassign [core::pin_at detector VDD $array_right $dummy_bottom] x y
+    set riser [expr {($x + $rows_low_x) / 2.0}]
+    if {$rows_low_x - $x < 1.2} {
+        error "core.tcl: no room for VDD between the detector's VDD and ROWS_LOW pins"
+    }
+    core::path [list $x $y $riser $y $riser $vdd_rail]
+    core::via2 $riser $vdd_rail
+    core::via1 $riser $vdd_rail
+    draw::paint m1 [expr {$array_right - 0.10}] [expr {$vdd_rail - 0.13}] $riser [expr {$vdd_rail + 0.13}]
+
+    # Join the decoder's VDD line to the periphery's VDD rail: on met3 across the decoder below
+    # its VDD label, then on met2 down the keep-out at x = 0
+    lassign [core::pin decoder VDD] layer x1 y1 x2
+    set x [expr {($x1 + $x2) / 2.0}]
+    core::via2 $x $decoder_vdd_y
+    core::path [list $x $decoder_vdd_y $keep_out_x $decoder_vdd_y]
+    core::via2 $keep_out_x $decoder_vdd_y
+    draw::paint m2 [expr {$keep_out_x - 0.07}] $vdd_rail [expr {$keep_out_x + 0.07}] $decoder_vdd_y
+    core::via1 $keep_out_x $vdd_rail
+    draw::paint m1 $keep_out_x [expr {$vdd_rail - 0.13}] 0.10 [expr {$vdd_rail + 0.13}]
 
     # Label the decoder's inputs where it has them
     foreach name {AL3 AL2 AL1 AL0 RWLEN WWLEN FBEN} {
