@@ -7,7 +7,6 @@ namespace eval core {
     variable columns 16
     variable array_right [expr {4.55 * 16}]
     variable dummy_bottom 43.50
-    variable tile_top 46.20
     variable foot -11.77
 
     # Column frame: met2 lines and the periphery's met3 strobes
@@ -24,9 +23,9 @@ namespace eval core {
     variable keep_out_x -0.20
     variable predecoder_wells {-1.30 -9.79 -7.90 -0.43 -4.86 -3.50}
 
-    # Met3 lines across the top, clear of the dummy tile's poly (up to 46.395)
-    variable vdda_strap {46.45 46.75}
-    variable rows_low_line {47.07 47.37}
+    # VDDA strap and ROWS_LOW's line on met3 over the dummy tile, where the array has no met3
+    variable vdda_strap {44.00 44.40}
+    variable rows_low_y 45.05
 }
 
 # Find a port label in a cell: its layer and box in the cell's own frame
@@ -68,11 +67,12 @@ proc core::via1 {x y} {
     draw::paint m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
-# Centre of a placed cell's met2 or met3 pin in the core's frame, brought up to met3
-proc core::pin_at {cell name dx dy} {
+# A placed cell's met2 or met3 pin in the core's frame, brought up to met3 at its label's
+# centre, or at the height given
+proc core::pin_at {cell name dx dy {at {}}} {
     lassign [core::pin $cell $name] layer x1 y1 x2 y2
     set x [expr {$dx + ($x1 + $x2) / 2.0}]
-    set y [expr {$dy + ($y1 + $y2) / 2.0}]
+    set y [expr {$at eq {} ? $dy + ($y1 + $y2) / 2.0 : $at}]
     switch $layer {
         metal2 { core::via2 $x $y }
         metal3 {}
@@ -94,7 +94,6 @@ proc core::draw {} {
     variable columns
     variable array_right
     variable dummy_bottom
-    variable tile_top
     variable foot
     variable vdda_x
     variable vss_x
@@ -106,7 +105,7 @@ proc core::draw {} {
     variable keep_out_x
     variable predecoder_wells
     variable vdda_strap
-    variable rows_low_line
+    variable rows_low_y
 
     # Start from an empty cell, never from a core.mag that Magic finds on its path
     ::magic::cellname create core
@@ -138,22 +137,23 @@ proc core::draw {} {
         draw::label $name metal3 [expr {$left + 0.05}] [expr {$y - 0.10}] [expr {$left + 0.45}] [expr {$y + 0.10}]
     }
 
-    # Strap every column's VDDA line on met3 across the top
+    # Strap every column's VDDA line on met3 across the dummy tile
     lassign $vdda_strap low high
     set middle [expr {($low + $high) / 2.0}]
     draw::paint m3 $left $low $array_right $high
     for {set bit 0} {$bit < $columns} {incr bit} {
-        set x [expr {$pitch * $bit + $vdda_x}]
-        draw::paint m2 [expr {$x - 0.13}] [expr {$tile_top - 0.10}] [expr {$x + 0.13}] $middle
-        core::via2 $x $middle
+        core::via2 [expr {$pitch * $bit + $vdda_x}] $middle
     }
     draw::label VDDA metal3 [expr {$left + 0.05}] [expr {$low + 0.05}] [expr {$left + 0.45}] [expr {$high - 0.05}]
 
-    # Return ROWS_LOW from the detector to the left edge
-    lassign $rows_low_line low high
-    set y [expr {($low + $high) / 2.0}]
-    lassign [core::pin_at detector ROWS_LOW $array_right $dummy_bottom] rows_low_x rows_low_y
-    core::path [list $rows_low_x $rows_low_y $rows_low_x $y $left $y]
+    # Return ROWS_LOW from the detector to the left edge. Its via sits at the foot of the
+    # detector's ROWS_LOW met2, below the label, to keep the line 0.30 clear of VDD's route.
+    set y $rows_low_y
+    lassign [core::pin_at detector ROWS_LOW $array_right $dummy_bottom $y] rows_low_x
+    if {$y - 0.15 < $high + 0.30} {
+        error "core.tcl: ROWS_LOW's line is too close to the VDDA strap"
+    }
+    core::path [list $rows_low_x $y [expr {$left + 0.15}] $y]
     draw::label ROWS_LOW metal3 [expr {$left + 0.05}] [expr {$y - 0.10}] [expr {$left + 0.45}] [expr {$y + 0.10}]
 
     # Join the detector's VSS to bit 15's VSS line
@@ -162,12 +162,14 @@ proc core::draw {} {
     core::path [list $x $y $line $y]
     core::via2 $line $y
 
-    # Bring the periphery's VDD rail out past bit 15 and up to the detector's VDD, between
-    # its VSS and ROWS_LOW pins, so that the three routes never cross
+    # Bring the periphery's VDD rail out past bit 15 and up the detector's right edge to its
+    # VDD pin, so that the route crosses neither ROWS_LOW nor VSS
+    ::magic::select cell detector_0
+    set riser [expr {[lindex [::magic::box values] 2] - 0.30}]
+    ::magic::select clear
     lassign [core::pin_at detector VDD $array_right $dummy_bottom] x y
-    set riser [expr {($x + $rows_low_x) / 2.0}]
-    if {$rows_low_x - $x < 1.2} {
-        error "core.tcl: no room for VDD between the detector's VDD and ROWS_LOW pins"
+    if {$riser - $rows_low_x < 0.62} {
+        error "core.tcl: no room for VDD between the detector's ROWS_LOW pin and its right edge"
     }
     core::path [list $x $y $riser $y $riser $vdd_rail]
     core::via2 $riser $vdd_rail
