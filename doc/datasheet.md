@@ -223,11 +223,13 @@ returns (plot_write1 bench, sch).
 
 ## Layout
 
-One column (bit 15) is drawn: 4.55 um wide and 55.47 um tall, 252.4 um2, which is 15.8 um2 a
-bit (`signoff run signoff/column.toml`, DRC and LVS clean). Its bitcell tile is 4.55 by 2.70 um.
-WBL, RBL, VSS and VDDA run down the column on met2, each row's WWL, FB and RWL cross it on
-met1, and the periphery's controls (DL, WDEN, WPRE_B, PRE_B, SAE) cross it on met3, so that
-columns placed side by side join them. Q leaves at the bottom edge on met2. The cell's NMOS
+The column is drawn: 4.55 um wide and 58.17 um tall, 264.65 um2 (`signoff run
+signoff/column.toml`, DRC and LVS clean). Its bitcell tile is 4.55 by 2.70 um, and a dummy tile
+above row 15 carries the dummy word lines. WBL, RBL, VSS and VDDA run down the column on met2,
+each row's WWL, FB and RWL cross it on met1, and the periphery's strobes (WDEN, WPRE_B, PRE_B,
+SAE) cross it on met3, so that columns placed side by side join them. DL and Q leave at the
+bottom edge on met2. The core places 16 columns between the decoder and the detector: 98.27 by
+58.17 um, 5,716 um2 or 22.3 um2 a bit (`signoff run signoff/core.toml`, DRC and LVS clean). The cell's NMOS
 are nfet_01v8_lvt under one implant over the tile's N row.
 
 ![The drawn column, turned a quarter to the left](column.png)
@@ -294,7 +296,7 @@ The macro is built from these blocks, one SPICE subcircuit a file in `cells/`.
 | rblpre | RBL PRE_B SO VDD |
 | sense | RBL SO VDD VSS |
 | olatch | SO SAE Q VDD VSS |
-| column, column_sch | WWL0..15 FB0..15 RWL0..15 DL WDEN WPRE_B PRE_B SAE Q RBL WBL VDD VDDA VSS |
+| column, column_sch | WWL0..15 FB0..15 RWL0..15 WWLD FBD RWLD DL WDEN WPRE_B PRE_B SAE Q RBL WBL VDD VDDA VSS |
 | predec | A1 A0 P0 P1 P2 P3 VDD VSS |
 | rowdrv | PA PB RWLEN WWLEN FBEN WWL RWL FB VDD VSS |
 | dummyrow | RWLEN WWLEN ROWS_LOW VDD VSS |

@@ -410,6 +410,70 @@ locked file's corners, the decoder from `build/layout/decoder.gds` with `parasit
 | energy of a read, of a write | 0.872, 1.505 pJ | 0.585, 1.188 pJ |
 | standby current | 0.054 uA | 0.056 uA |
 
+### Column: the dummy tile and DL
+`layout/column.tcl` draws a 17th tile, `tile_dummy`, above row 15 (y 43.50 to 46.20). It is the
+cell tile with its WBL and RBL met2 stopped 0.30 um short of both tile edges and its WBL strapped
+on met1 to the tile's VSS tap, so that it shares no bitline with rows 0 to 15 (DR-14) while
+WWLD, FBD and RWLD see a row's gates. LVS matches it to `Xcd` of `cells/column.spice`, its RBL
+the local net rbld. DL no longer crosses the column on met3, which would have joined DL from
+column to column: the met3 runs only between the write driver's two DL gate contacts (x 1.36 to
+2.76), and DL comes down on met2 at x 0.80 to the bottom edge, where it is labelled beside Q.
+
+The column is 4.55 by 58.17 um, 264.65 um2 (y -11.77 to 46.395: the top tile's P2 gate contact
+stands 0.195 um above its 2.70 um pitch). `signoff run signoff/column.toml` ended SIGNOFF PASS,
+with column_read0 at 0.851 ns at worst of tt, ss and ff (ext) and its fault caught. The dummy
+lines' wire loads in `cells/column_sch.spice` are 1.626 fF (WWLD), 1.495 fF (FBD) and 1.254 fF
+(RWLD) against row 15's 1.513, 1.494 and 1.276 fF. The strap's met1 beside WWL adds 7 % to
+WWLD, which can only delay the detector's report.
+
+### Core assembly
+`layout/core.tcl` (`make core`) loads `column`, `decoder` and `detector` from `build/layout/`,
+places them as the floorplan says, draws the joins below and writes `build/layout/core.gds`.
+
+| net | drawn by core.tcl |
+|---|---|
+| word lines, periphery rails, strobes between columns | nothing: they join by abutment |
+| WDEN, WPRE_B, PRE_B, SAE | met3 from column 0 over the decoder to its left edge (x -18.52) |
+| VDDA | met3 strap over the dummy tile (y 44.00 to 44.40), a via2 on every column's VDDA line |
+| ROWS_LOW | met3 at y 45.05, from the foot of the detector's ROWS_LOW met2 to the left edge |
+| VSS | detector's VSS pin on met3 to bit 15's VSS met2 line (the decoder joins the periphery's VSS rails itself) |
+| VDD, decoder | its VDD met2 line (x -16.30) on met3 at y -4.00 to x -0.20, on met2 down the keep-out to a met1 stub on the periphery's VDD rail |
+| VDD, detector | the periphery's VDD rail out past bit 15 on met1, then a met3 riser along the detector's right edge to its VDD pin |
+| n-well | a fill between the predecoders' n-wells and the periphery's band at x = 0 |
+| labels | AL3..0, RWLEN, WWLEN, FBEN on the decoder's own label boxes; DL and Q of each bit on met2 at its column's foot; VDD and VSS on bit 0's rails |
+
+The core is 98.27 by 58.17 um (x -18.52 to 79.75, y -11.77 to 46.395), 5,716 um2 or 22.3 um2 a
+bit against the architecture's 21 (`signoff/pending`): the decoder is 3.52 um wider than its
+15 um and the detector adds 6.95 um past bit 15. `signoff run signoff/core.toml --only
+drc,lvs,pex` passed DRC in the kit's KLayout deck and in Magic's full rules, LVS (3,164 devices
+and 1,629 nets on both sides, after parallel fingers are merged) and extraction (2,510 fF of
+wiring). The flat netlist of `signoff extract signoff/core.toml core` holds 3,653 MOSFETs and
+18,305 capacitors. The core's row and its bench are not written yet, so the whole run ends
+SIGNOFF OPEN with `core:spec` pending.
+
+### Core layout fault
+`tests/faults/core_vdda_via.patch` starts the loop that drops each column's VDDA line onto the
+strap at bit 1, a slip that leaves column 0's cells on a VDDA of their own. Planted in a copy and
+rebuilt with `make -B core`, it is caught by the lvs check (`signoff run signoff/core.toml
+--only lvs,faults`, 8 s): the layout's VDDA port lacks 34 PMOS bodies and sources, column 0's
+17 cells.
+
+### Failures on the way (assembly)
+- A stale core.mag: LVS of the core on stub decoder and detector cells reported ROWS_LOW shorted
+  to VSS, and the GDS held met3 at heights the script no longer drew. An early core.tcl had
+  saved core.mag into the project's root, and `load core` read it back and drew on top of it.
+  core.tcl now creates the cell (`cellname create core`) before loading it and writes only the
+  GDS.
+- The predecoders' n-wells end at x -0.43, inside the periphery's n-well band (y -8.97 to
+  -2.67), 0.43 um from it against the 1.27 um spacing (nwell.2a; Magic also reports hvi.5).
+  Both wells are on VDD, so core.tcl fills the gap. The lower fill first left a 0.76 um diagonal
+  notch against the band's corner (nwell.1); it now reaches 1.30 um back over the predecoder
+  and 0.53 um up into the band.
+- ROWS_LOW's line, drawn at its label's height, came 0.08 um from the VDD route to the
+  detector (m3.2). Its via now sits at the foot of the ROWS_LOW met2.
+- The VDDA strap and ROWS_LOW first ran above the column (y 46.45 to 47.37). Over the dummy
+  tile, where neither the array nor rows.tcl draws met3, they save 0.98 um of height, 104 um2.
+
 ## Figures of the first cut
 
 These are superseded by README's results table: the corners, the periphery's PMOS and the
