@@ -118,16 +118,23 @@ proc row::drivers {} {
     foreach j {3 4 5} { row::pfet [row::G $j] 1.0 0.2 }
     foreach j {-2 0} { row::ncol [row::X $j] 0.5 }
     row::ncol $xm1 0.5 {} 1
+
+    # Pull the last NMOS contact in by 0.03, so its implant ends left of the keep-out at -0.40
+    draw::erase ndc -0.73 0.34 -0.50 0.84
+    draw::erase li -0.73 0.30 -0.50 0.88
+    draw::erase ndiff -0.53 0.34 -0.50 0.84
+    draw::paint ndiff -0.79 0.34 -0.53 0.84
+    draw::paint ndc -0.74 0.40 -0.57 0.78
+    draw::paint li -0.74 0.10 -0.57 1.12
     foreach j {3 4 5 6 7} { row::ncol [row::X $j] 0.625 }
 
     # Join RWL: N drains through the gap, P drains on the upper strap
     row::li $x0 0.84 1.52
     row::mcon $x0 2.05; row::mcon [row::X 2] 2.05
     row::wire m1 0.14 $x0 2.05 [row::X 2] 2.05
-    row::li $xm2 0.10 1.12
-    draw::paint li $x0 0.95 $xm2 1.12
-    draw::cut mcon $xm2 0.185 0.17
-    draw::paint m1 [expr {$xm2 - 0.145}] 0.07 0 0.30
+    draw::paint li $x0 0.95 -0.57 1.12
+    draw::cut mcon -0.655 0.185 0.17
+    draw::paint m1 -0.80 0.07 0 0.30
 
     # Join rwlb's gates on one bar; its pad sits in the n-only strip, fed on met2
     foreach j {-2 -1} { draw::paint poly [expr {[row::G $j] - 0.075}] 0.84 [expr {[row::G $j] + 0.075}] 1.33 }
@@ -555,16 +562,17 @@ proc row::predec {} {
 # ------------------------------------------------------------------------------------------------
 # Decoder (decoder), in the core's frame
 # ------------------------------------------------------------------------------------------------
-# Lines run up the strip on met2 over the tiles' left part. The select pins are met1 tracks in
+# Lines run up the strip on met2 over the tiles' left part. The predecoders end at -1.30, so
+# their n-wells keep the spacing to the column periphery's. The select pins are met1 tracks in
 # each tile (PA at 0.95 spans the ph lines, PB at 0.61 the pl lines), tapped by one via a row.
 # The pl lines are not in the order of their outputs: the jogs that feed them climb a
 # staircase, and lines side by side must not take neighbouring steps.
 proc row::decoder {predec} {
     load decoder -silent
-    array set L {pl0 -17.20 pl1 -18.00 pl2 -17.60 pl3 -16.80 VDD -16.30 ph0 -15.84 RWLEN -15.38
-                 ph1 -14.45 ph2 -14.07 ph3 -13.00 VSS -12.50 WWLEN -10.90 FBEN -9.775}
+    array set L {pl0 -17.31 pl1 -18.10 pl2 -17.69 pl3 -16.93 VDD -16.46 ph0 -15.84 RWLEN -15.38
+                 ph1 -14.45 ph2 -14.07 ph3 -13.00 VSS -13.47 WWLEN -10.90 FBEN -9.775}
     set top 46.20
-    set pl_y -11.13; set ph_y -6.20; set px -17.05
+    set pl_y -11.13; set ph_y -6.20; set px -17.92
 
     # Place the rows and the dummy row, and tap their select pins and supplies
     for {set k 0} {$k < 17} {incr k} {
@@ -606,7 +614,7 @@ proc row::decoder {predec} {
 
     # Bring the address bits in from the left
     set left -18.45
-    foreach name {AL3 AL2 AL1 AL0} y {-1.77 -1.43 -6.76 -6.42} x {-8.75 -9.55 -8.75 -9.55} \
+    foreach name {AL3 AL2 AL1 AL0} y {-1.77 -1.43 -6.76 -6.42} x {-8.75 -10.42 -8.75 -10.42} \
             dy [list [expr {$ph_y + 0.61}] [expr {$ph_y + 0.95}] [expr {$pl_y + 0.61}] [expr {$pl_y + 0.95}]] {
         row::wire m1 0.14 $left $y $x $y
         row::via $x $y

@@ -385,6 +385,11 @@ wider than the floorplan's 15 um (below).
   FB and WWL come down from met2 where the neighbouring stub has not started.
 - Jog vias of neighbouring lines met diagonally at 0.11 um. The pl lines are ordered so that
   neighbours take steps two apart, and the jogs climb in 0.40 um steps.
+- The predecoders first reached x = -0.43, so their n-wells came 0.43 um from the column
+  periphery's. They now end at -1.30, and the VDD, VSS and pl lines moved off their met2.
+- Magic's implant around the RWL driver's last NMOS contact reached x = -0.375, inside the
+  keep-out at the core's seam. That contact's diffusion now ends at -0.53 and its implant at
+  -0.405.
 
 ### Decoder bench on the drawn decoder
 `benches/decoder.sp` drives the decoder's new ports (WWLD, RWLD and FBD out, no dummy row). It
@@ -407,7 +412,7 @@ locked file's corners, the decoder from `build/layout/decoder.gds` with `parasit
 | RWL5 low to ROWS_LOW high | 0.194 ns | 0.189 ns |
 | highest unselected WWL or RWL | 3.9 mV | 2.0 mV |
 | lowest unselected FB, below VDD | 5.0 mV | 0.9 mV |
-| energy of a read, of a write | 0.872, 1.505 pJ | 0.585, 1.188 pJ |
+| energy of a read, of a write | 0.875, 1.503 pJ | 0.585, 1.188 pJ |
 | standby current | 0.054 uA | 0.056 uA |
 
 ## Figures of the first cut
