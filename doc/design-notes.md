@@ -415,6 +415,10 @@ locked file's corners, the decoder from `build/layout/decoder.gds` with `parasit
 | energy of a read, of a write | 0.875, 1.503 pJ | 0.585, 1.188 pJ |
 | standby current | 0.054 uA | 0.056 uA |
 
+At ss (1.6 V, -40 C) the same configuration gave, on the extracted decoder: RWLEN to RWL5
+0.387 ns, WWLEN to WWL10 0.489 ns, FBEN to FB10 low 0.413 ns, WWL10 low to FB10 high 0.462 ns,
+enable low to ROWS_LOW high 1.478 ns. No other corner was run.
+
 ## Figures of the first cut
 
 These are superseded by README's results table: the corners, the periphery's PMOS and the
