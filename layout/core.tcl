@@ -21,7 +21,6 @@ namespace eval core {
     # joined to the VDD rail down the keep-out
     variable decoder_vdd_y -4.00
     variable keep_out_x -0.20
-    variable predecoder_wells {-1.30 -9.79 -7.90 -0.43 -4.86 -3.50}
 
     # VDDA strap and ROWS_LOW's line on met3 over the dummy tile, where the array has no met3
     variable vdda_strap {44.00 44.40}
@@ -103,7 +102,6 @@ proc core::draw {} {
     variable vdd_rail
     variable decoder_vdd_y
     variable keep_out_x
-    variable predecoder_wells
     variable vdda_strap
     variable rows_low_y
 
@@ -122,14 +120,6 @@ proc core::draw {} {
     ::magic::select cell decoder_0
     set left [lindex [::magic::box values] 0]
     ::magic::select clear
-
-    # Close the gap between the predecoders' n-wells and the periphery's band at x = 0, which is
-    # under the n-well spacing. Both wells are on VDD, so they merge. The lower fill reaches up
-    # into the band by the n-well's minimum width, and back over its predecoder far enough that
-    # the notch it leaves is as wide.
-    foreach {left_end low high} $predecoder_wells {
-        draw::paint nwell $left_end $low 0.10 $high
-    }
 
     # Run the strobes over the decoder to the left edge
     foreach {name y} $strobes {

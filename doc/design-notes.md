@@ -385,6 +385,11 @@ wider than the floorplan's 15 um (below).
   FB and WWL come down from met2 where the neighbouring stub has not started.
 - Jog vias of neighbouring lines met diagonally at 0.11 um. The pl lines are ordered so that
   neighbours take steps two apart, and the jogs climb in 0.40 um steps.
+- The predecoders first reached x = -0.43, so their n-wells came 0.43 um from the column
+  periphery's. They now end at -1.30, and the VDD, VSS and pl lines moved off their met2.
+- Magic's implant around the RWL driver's last NMOS contact reached x = -0.375, inside the
+  keep-out at the core's seam. That contact's diffusion now ends at -0.53 and its implant at
+  -0.405.
 
 ### Decoder bench on the drawn decoder
 `benches/decoder.sp` drives the decoder's new ports (WWLD, RWLD and FBD out, no dummy row). It
@@ -407,8 +412,12 @@ locked file's corners, the decoder from `build/layout/decoder.gds` with `parasit
 | RWL5 low to ROWS_LOW high | 0.194 ns | 0.189 ns |
 | highest unselected WWL or RWL | 3.9 mV | 2.0 mV |
 | lowest unselected FB, below VDD | 5.0 mV | 0.9 mV |
-| energy of a read, of a write | 0.872, 1.505 pJ | 0.585, 1.188 pJ |
+| energy of a read, of a write | 0.875, 1.503 pJ | 0.585, 1.188 pJ |
 | standby current | 0.054 uA | 0.056 uA |
+
+At ss (1.6 V, -40 C) the same configuration gave, on the extracted decoder: RWLEN to RWL5
+0.387 ns, WWLEN to WWL10 0.489 ns, FBEN to FB10 low 0.413 ns, WWL10 low to FB10 high 0.462 ns,
+enable low to ROWS_LOW high 1.478 ns. No other corner was run.
 
 ### Column: the dummy tile and DL
 `layout/column.tcl` draws a 17th tile, `tile_dummy`, above row 15 (y 43.50 to 46.20). It is the
@@ -439,7 +448,6 @@ places them as the floorplan says, draws the joins below and writes `build/layou
 | VSS | detector's VSS pin on met3 to bit 15's VSS met2 line (the decoder joins the periphery's VSS rails itself) |
 | VDD, decoder | its VDD met2 line (x -16.30) on met3 at y -4.00 to x -0.20, on met2 down the keep-out to a met1 stub on the periphery's VDD rail |
 | VDD, detector | the periphery's VDD rail out past bit 15 on met1, then a met3 riser along the detector's right edge to its VDD pin |
-| n-well | a fill between the predecoders' n-wells and the periphery's band at x = 0 |
 | labels | AL3..0, RWLEN, WWLEN, FBEN on the decoder's own label boxes; DL and Q of each bit on met2 at its column's foot; VDD and VSS on bit 0's rails |
 
 The core is 98.27 by 58.17 um (x -18.52 to 79.75, y -11.77 to 46.395), 5,716 um2 or 22.3 um2 a
@@ -448,7 +456,7 @@ bit against the architecture's 21 (`signoff/pending`): the decoder is 3.52 um wi
 drc,lvs,pex` passed DRC in the kit's KLayout deck and in Magic's full rules, LVS (3,164 devices
 and 1,629 nets on both sides, after parallel fingers are merged) and extraction (2,510 fF of
 wiring). The flat netlist of `signoff extract signoff/core.toml core` holds 3,653 MOSFETs and
-18,305 capacitors. The core's row and its bench are not written yet, so the whole run ends
+18,333 capacitors. The core's row and its bench are not written yet, so the whole run ends
 SIGNOFF OPEN with `core:spec` pending.
 
 ### Core layout fault
@@ -464,11 +472,10 @@ rebuilt with `make -B core`, it is caught by the lvs check (`signoff run signoff
   saved core.mag into the project's root, and `load core` read it back and drew on top of it.
   core.tcl now creates the cell (`cellname create core`) before loading it and writes only the
   GDS.
-- The predecoders' n-wells end at x -0.43, inside the periphery's n-well band (y -8.97 to
-  -2.67), 0.43 um from it against the 1.27 um spacing (nwell.2a; Magic also reports hvi.5).
-  Both wells are on VDD, so core.tcl fills the gap. The lower fill first left a 0.76 um diagonal
-  notch against the band's corner (nwell.1); it now reaches 1.30 um back over the predecoder
-  and 0.53 um up into the band.
+- The first drawn predecoders' n-wells ended at x -0.43, beside the periphery's n-well band
+  (y -8.97 to -2.67), 0.43 um from it against the 1.27 um spacing (nwell.2a; Magic also reports
+  hvi.5). core.tcl filled the gap for a while (both wells are on VDD); since rows.tcl ends the
+  predecoders at x -1.30, the fill is gone and the core passes DRC without it.
 - ROWS_LOW's line, drawn at its label's height, came 0.08 um from the VDD route to the
   detector (m3.2). Its via now sits at the foot of the ROWS_LOW met2.
 - The VDDA strap and ROWS_LOW first ran above the column (y 46.45 to 47.37). Over the dummy
