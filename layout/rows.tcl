@@ -5,14 +5,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # Levels of a row tile (um, from its bottom; the tile's right edge is x = 0). N diffusions
 # stand on 0.34 and P diffusions hang from 2.52, so a tile's n-well (to 2.70) keeps 0.34 from
 # the N row of the tile above. The word lines leave at the bitcell's offsets: RWL 0.07..0.30,
-# FB 0.44..0.67, WWL 0.81..1.04.
+# FB 0.44..0.67, WWL 0.81..1.04. Met1 tracks: sel at 2.05, PA at 0.58, PB at 0.925; the
+# predecoder's a1b|A1, A0 and a0b tracks at 0.515, 1.47 and 1.80.
 namespace eval row {
     variable nb 0.34
     variable pt 2.52
-    variable tfb 0.61
-    variable twl 0.95
-    variable tp1 1.66
-    variable tp2 2.05
     variable tsel 2.05
     variable tpa 0.58
     variable tpb 0.925
@@ -33,35 +30,6 @@ proc row::wire {layer w x1 y1 x2 y2} {
 
 proc row::li {x y1 y2} {
     draw::paint li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-}
-
-proc row::nfet {x w l {bottom {}}} {
-    variable nb
-    if {$bottom eq {}} {set bottom $nb}
-    draw::flat_device sky130_fd_pr__nfet_01v8 $w $l $x $bottom
-}
-
-proc row::pfet {x w l} {
-    variable pt
-    draw::flat_device sky130_fd_pr__pfet_01v8 $w $l $x [expr {$pt - $w}]
-}
-
-# Square an N contact column on x. NMOS fingers at the PMOS pitch (0.49) leave the generator's
-# contacts 0.05 apart, so the column is redrawn whole; low keeps only its lower licon.
-proc row::ncol {x w {bottom {}} {low 0}} {
-    variable nb
-    if {$bottom eq {}} {set bottom $nb}
-    set top [expr {$bottom + $w}]
-    draw::erase ndc [expr {$x - 0.15}] [expr {$bottom - 0.03}] [expr {$x + 0.15}] [expr {$top + 0.03}]
-    draw::erase li [expr {$x - 0.15}] [expr {$bottom - 0.03}] [expr {$x + 0.15}] [expr {$top + 0.03}]
-    draw::paint ndiff [expr {$x - 0.145}] $bottom [expr {$x + 0.145}] $top
-    if {$low} {
-        set ctop [expr {$bottom + 0.23}]; set ltop [expr {$bottom + 0.31}]
-    } else {
-        set ctop [expr {$top - 0.06}]; set ltop [expr {$top + 0.02}]
-    }
-    draw::paint ndc [expr {$x - 0.085}] [expr {$bottom + 0.06}] [expr {$x + 0.085}] $ctop
-    draw::paint li [expr {$x - 0.085}] [expr {$bottom - 0.02}] [expr {$x + 0.085}] $ltop
 }
 
 # Gate contact: h lies along x (0.33 by 0.27 of poly), v along y
@@ -112,11 +80,11 @@ proc row::place {cell x y {name {}}} {
 # ------------------------------------------------------------------------------------------------
 # A run is a row of columns sharing diffusion, left to right: {c NAME PNET NNET} a contact
 # column (net V, S, another name, or - for no contact; options pbot, nbot and ntop cut its
-# contacts short), {g NAME Lp Wp Ln Wn} a gate whose PMOS
-# hangs from pt and whose NMOS stands on nb (width 0 where absent), {b} a break in both
-# diffusions (0.52 between its contacts, or as given). A gate stands 0.245 from its contacts (0.29 at L 0.3). A gate shorter than the gate
-# across its contact stands further off, so its poly keeps 0.075 from the taller diffusion, which
-# ends 0.25 past its own gate.
+# contacts short), {g NAME Lp Wp Ln Wn} a gate whose PMOS hangs from pt and whose NMOS stands
+# on nb (width 0 where absent), {b} a break in both diffusions (0.52 between its contacts, or
+# as given). A gate stands 0.245 from its contacts (0.29 at L 0.3). A gate shorter than the
+# gate across its contact stands further off, so its poly keeps 0.075 from the taller
+# diffusion, which ends 0.25 past its own gate.
 proc row::base {g} {
     lassign $g - - lp - ln -
     return [expr {max(0.245, 0.14 + max($lp, $ln) / 2.0)}]

@@ -120,9 +120,9 @@ Both pictures come from `make png` (KLayout, `tools/layout_png.py`) on the GDS t
 
 The row periphery (`layout/rows.tcl`, `make rows`) is drawn as well: 16 row driver tiles at the
 bitcell's 2.70 um pitch and a 17th for the dummy row, two predecoders below them and the
-detector past bit 15. The decoder is 18.52 um wide by 57.88 um, over the floorplan's 15 um, and
-the detector 6.95 by 3.92 um; both pass DRC and LVS. Its figures and the open width are in
-`doc/design-notes.md` (The drawn core).
+detector past bit 15. The decoder is 14.92 um wide by 57.88 um, inside the floorplan's 15 um,
+and the detector 3.925 by 7.10 um; both pass DRC, LVS and extraction. Their figures and the
+width's two attempts are in `doc/design-notes.md` (The drawn core).
 
 ## Set-up
 

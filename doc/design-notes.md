@@ -345,35 +345,59 @@ precharge. Planted in a copy and rebuilt with `make -B layout`, it is caught by 
 ### Row periphery
 `layout/rows.tcl` draws the row driver tile (`rowdrv`), the 2-to-4 predecoder (`predec`), the
 decoder in the core's frame and the far-end detector in about a second (`make rows` writes
-`build/layout/decoder.gds` and `build/layout/detector.gds`). `signoff run` on a scratch
-configuration of kind analog (the four cells from `build/layout/`, `--only drc,lvs,pex`) passed
-DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction for all four.
+`build/layout/decoder.gds` and `build/layout/detector.gds`). Each cell is one or two runs of
+gate columns that share diffusion, with every gate's NMOS under its own PMOS on one poly.
 
 | cell | size | devices | drawn fingers |
 |---|---|---|---|
-| rowdrv | 18.40 by 2.70 um | 26 | 41 |
-| predec | 16.62 by 2.70 um | 28 | 32 |
-| decoder | 18.52 by 57.88 um (x -18.52 to 0, y -11.68 to 46.20) | 16 rows, dummy row, 2 predecoders | 761 |
-| detector | 6.95 by 3.92 um (y -1.22 to 2.70 in its frame) | 12 | 12 |
+| rowdrv | 14.895 by 2.70 um | 26 | 45 (22 N, 23 P) |
+| predec | 11.07 by 2.78 um | 28 | 32 (14 N, 18 P) |
+| decoder | 14.92 by 57.88 um (x -14.92 to 0, y -11.68 to 46.20) | 16 rows, dummy row, 2 predecoders | 829 |
+| detector | 3.925 by 7.10 um (y -4.40 to 2.70 in its frame) | 12 | 14 |
 
-Decoder and detector take 1,099 um2, 4.29 um2 a bit against their 4.5. The decoder's strip is
-wider than the floorplan's 15 um (below).
+Decoder and detector take 891 um2, 3.48 um2 a bit against their 4.5. With the 72.80 um array
+the core's bounding box is 91.65 by 57.88 um, 5,304 um2 (20.7 um2 a bit against 21).
 
-### The row driver tile is 18.4 um wide, over its 15 um
-- Seen: the tile, drawn stage by stage with each stage's NMOS under its PMOS, needs 18.40 um;
-  the predecoder, in the same style, 16.62 um.
-- Cause: the tile repeats unmirrored at 2.70 um, so 0.52 um of every pitch (n-well to the NMOS
-  of the tile above) holds no device, and a gate contact between the rows needs 0.595 um (poly
-  contact 0.19 um from N and 0.235 um from P diffusion). An NMOS and a PMOS finger in one column
-  share the 1.63 um left, so the series NMOS of the RWL and WWL NAND gates (0.84 and 1.0 um)
-  stand under 0.5 um PMOS fingers, and stages whose NMOS and PMOS finger counts differ (the WWL
-  driver's 4 against 3) leave half-empty columns at the 0.49 um pitch of the L 0.2 PMOS.
-- Open: two ways are left. Mirroring the tiles in pairs shares the n-well and gives each tile
-  about 0.5 um more height for devices, at the cost of jogging odd rows' word lines back to the
-  bitcell's offsets. Placing the tall series NMOS under other stages' short PMOS, and the
-  NAND gates' PMOS over short NMOS, keeps the tile unmirrored. The predecoder needs the same.
+`signoff run build/scratch/rows.toml --only drc,lvs,pex` (a scratch configuration of kind
+analog: the four cells from `build/layout/`) passed DRC in the kit's KLayout deck and in Magic's
+full rules, LVS (26, 28, 498 and 12 devices) and extraction for all four. The seam keep-outs
+were checked on the GDS with KLayout: in x -0.40 to 0 the decoder holds only the met1 word-line
+stubs and the VSS rails at -0.31 and -11.44, its n-well ends at -1.30, every word line reaches
+x = 0, and the detector holds only its three input stubs in x 0 to 0.40 with its n-well from
+1.30.
+
+### The row periphery's width
+The floorplan gives the decoder's strip at most 15 um and leaves 4.0 um for the detector.
+
+| attempt | layout | decoder | detector | checked by |
+|---|---|---|---|---|
+| 1 | each stage's NMOS under its own PMOS, stages apart | 18.52 um | 6.95 um | rows.toml, DRC and LVS pass |
+| 2 | one run of shared-gate columns, NAND gates folded, stages sharing supply columns | 14.92 um | 3.925 um | rows.toml, DRC, LVS and extraction pass |
+
+Attempt 1 missed the budget by 3.5 um. The tile repeats unmirrored at 2.70 um, so 0.52 um of
+every pitch (n-well to the NMOS of the tile above) holds no device, and a gate contact between
+the rows needs 0.595 um (poly contact 0.19 um from N and 0.235 um from P diffusion). An NMOS
+and a PMOS finger in one column share the 1.63 um left, so the series NMOS of the RWL and WWL
+NAND gates (0.84 and 1.0 um) stood under 0.5 um PMOS fingers, and stages whose NMOS and PMOS
+finger counts differed (the WWL driver's 4 against 3) left half-empty columns at the 0.49 um
+pitch of the L 0.2 PMOS. The predecoder, in the same style, was 16.62 um long.
+
+Attempt 2 folds each NAND gate's series pair into four fingers (sel outside, the enable inside
+on one bar), so the NMOS and PMOS finger counts match, and orders the stages (select, FB NAND,
+fbx inverter, FB driver, WWL NAND, WWL driver, RWL NAND, RWL driver) so that every stage but
+the select and the fbx inverter shares its supply columns with its neighbours. The tile has 23
+gate columns and two diffusion breaks. Where two fingers of different height share a contact,
+the shorter one stands 0.28 um off instead of 0.245 um. The select lines, enables and supplies
+run on met2 over the tile's left half, which uses no met2, and the FB and WWL stubs run on met1
+from their drivers. The predecoder is two mirrored pairs of NAND and inverter units around the
+input inverters (11.07 um), and the detector is the NOR3 at the dummy tile's level with the
+fbn inverter and the buffer upside down under their shared VSS rail.
+
+![Row driver tile, row 0 of the decoder (KLayout on build/layout/decoder.gds)](rowdrv.png)
 
 ### Failures on the way
+The first cut (attempt 1):
+
 - The generator's NMOS contacts, with fingers at the PMOS pitch of 0.49 um, sit 0.05 um apart
   and left li slivers; each NMOS contact column is redrawn whole on its grid point.
 - KLayout found nsdm narrower than 0.38 um at every tile boundary: Magic's GDS output bridged
@@ -391,33 +415,58 @@ wider than the floorplan's 15 um (below).
   keep-out at the core's seam. That contact's diffusion now ends at -0.53 and its implant at
   -0.405.
 
+The repack (attempt 2):
+
+- The folded NAND stacks first left two middle nodes (two half stacks), which LVS counted as
+  four devices each. The middle nodes are now contacted and joined by an li bar under the
+  NMOS, and the output's NMOS contact stops short above it.
+- A gate contact centred on its gate fits between neighbouring gates at 0.49 um, but its li
+  comes 0.075 um from an output strap beside it. The straps step 0.06 to 0.14 um aside where a
+  contact lies next to them.
+- A poly contact next to a taller PMOS must keep 0.235 um from it. The RWL NAND's sel contact
+  beside the RWL driver sits low, under a raised rwlb track, and the FB NAND's sel contact sits
+  0.045 um left of its gate.
+- A butted n-tap must span its PMOS's full height and stand 0.30 um from the PMOS gate
+  (nsd.5, poly.6). The tile's tap butts the first VDD column, and the NMOS below reaches as far
+  left, so that the tap's implant and the NMOS implant of the tile above merge over 0.58 um.
+- Magic's upsidedown flips a cell about its bounding box's centre, which first put the
+  detector's buffer on top of the NOR3. The buffer is now placed from its bounding box, flipped
+  and flattened.
+
 ### Decoder bench on the drawn decoder
-`benches/decoder.sp` drives the decoder's new ports (WWLD, RWLD and FBD out, no dummy row). It
+`benches/decoder.sp` drives the decoder's ports (WWLD, RWLD and FBD out, no dummy row). It
 loads each row and the dummy lines with 16 cells and the drawn row wire of
 `cells/column_sch.spice` (24.2 fF WWL, 20.4 fF RWL, 23.9 fF FB) and puts the detector on the
 dummy lines, on the decoder's supply, so its current is in the decoder's energy and leakage.
-FB's delay is now timed from FBEN. The figures at ff (1.95 V, 85 C) come from
-`signoff sim CONFIG decoder --corner ff -j 1` on a scratch configuration of kind analog with the
-locked file's corners, the decoder from `build/layout/decoder.gds` with `parasitics = "c"`
-(ext, 141 s), and the same with `--schematic` (sch, 99 s).
+FB's delay is timed from FBEN. The figures at ff (1.95 V, 85 C) come from
+`signoff sim build/scratch/decsim.toml decoder --corner ff -j 1` (kind analog, the locked
+file's corners, the decoder from `build/layout/decoder.gds` with `parasitics = "c"`): ext 1 on
+the first cut (141 s), ext 2 on the repacked decoder (175 s), and the same with `--schematic`
+(sch, 99 s). The detector stays a schematic in this bench.
 
-| figure | ext | sch |
-|---|---|---|
-| RWLEN to RWL5 | 0.181 ns | 0.139 ns |
-| WWLEN to WWL10 | 0.226 ns | 0.201 ns |
-| FBEN to FB10 low | 0.192 ns | 0.155 ns |
-| WWL10 low to FB10 high, end of a write (at least 0.050 ns) | 0.167 ns | 0.153 ns |
-| enable low to ROWS_LOW high | 0.541 ns | 0.500 ns |
-| FB10 high to ROWS_LOW high | 0.200 ns | 0.200 ns |
-| RWL5 low to ROWS_LOW high | 0.194 ns | 0.189 ns |
-| highest unselected WWL or RWL | 3.9 mV | 2.0 mV |
-| lowest unselected FB, below VDD | 5.0 mV | 0.9 mV |
-| energy of a read, of a write | 0.875, 1.503 pJ | 0.585, 1.188 pJ |
-| standby current | 0.054 uA | 0.056 uA |
+| figure | ext 1 (first cut) | ext 2 (repack) | sch |
+|---|---|---|---|
+| RWLEN to RWL5 | 0.181 ns | 0.159 ns | 0.139 ns |
+| WWLEN to WWL10 | 0.226 ns | 0.228 ns | 0.201 ns |
+| FBEN to FB10 low | 0.192 ns | 0.190 ns | 0.155 ns |
+| WWL10 low to FB10 high, end of a write (at least 0.050 ns) | 0.167 ns | 0.181 ns | 0.153 ns |
+| enable low to ROWS_LOW high | 0.541 ns | 0.550 ns | 0.500 ns |
+| FB10 high to ROWS_LOW high | 0.200 ns | 0.201 ns | 0.200 ns |
+| RWL5 low to ROWS_LOW high | 0.194 ns | 0.193 ns | 0.189 ns |
+| highest unselected WWL or RWL | 3.9 mV | 4.5 mV | 2.0 mV |
+| lowest unselected FB, below VDD | 5.0 mV | 8.5 mV | 0.9 mV |
+| energy of a read, of a write | 0.875, 1.503 pJ | 0.847, 1.506 pJ | 0.585, 1.188 pJ |
+| standby current | 0.054 uA | 0.061 uA | 0.056 uA |
 
-At ss (1.6 V, -40 C) the same configuration gave, on the extracted decoder: RWLEN to RWL5
-0.387 ns, WWLEN to WWL10 0.489 ns, FBEN to FB10 low 0.413 ns, WWL10 low to FB10 high 0.462 ns,
-enable low to ROWS_LOW high 1.478 ns. No other corner was run.
+The repack shortened RWL's rise by 22 ps, because rwlb now runs under 1 um on li from the RWL
+NAND beside its driver instead of 6 um on met2. The WWL-to-FB gap grew by 14 ps and ROWS_LOW's
+rise moved by 9 ps, which is in the decoder's dummy row, since the detector is a schematic
+here. Unselected FB lines dip 3.5 mV further, probably through the PB track, which runs 0.185 um
+above the FB stub for 2.8 um (no run has isolated it). Extraction gives 457 fF of wiring for the whole decoder.
+
+At ss (1.6 V, -40 C) the first cut gave, on the extracted decoder: RWLEN to RWL5 0.387 ns,
+WWLEN to WWL10 0.489 ns, FBEN to FB10 low 0.413 ns, WWL10 low to FB10 high 0.462 ns, enable
+low to ROWS_LOW high 1.478 ns. The repacked decoder was run at ff only.
 
 ## Figures of the first cut
 
