@@ -60,7 +60,7 @@ proc tile_devices {} {
 # no bitline with the array; its WBL is strapped to VSS on met1 and its RBL is left its own.
 proc tile_draw {cell dummy} {
     global tile_x tile_m2 tile_width tile_height tile_nrow tile_prow
-    load $cell -silent
+    draw::new $cell
     set nrow $tile_nrow
     set prow $tile_prow
 
@@ -561,7 +561,7 @@ proc tile_joins {periphery} {
 
 proc tile_column {} {
     global tile_width tile_height tile_channel tile_nrow tile_m2
-    load column -silent
+    draw::new column
 
     # Draw the periphery
     set periphery [periphery_draw]

@@ -16,15 +16,15 @@ namespace eval core {
     variable dl_x 0.80
     variable strobes {WDEN -2.00 WPRE_B -6.17 PRE_B -6.80 SAE -9.37}
     variable vdd_rail -6.67
+    variable vss_rail -0.31
 
     # Decoder side: its VDD met2 line is met at this height, clear of the strobes, and
     # joined to the VDD rail down the keep-out
     variable decoder_vdd_y -4.00
     variable keep_out_x -0.20
 
-    # VDDA strap and ROWS_LOW's line on met3 over the dummy tile, where the array has no met3
+    # VDDA strap on met3 over the dummy tile, where the array has no met3
     variable vdda_strap {44.00 44.40}
-    variable rows_low_y 45.05
 }
 
 # Find a port label in a cell: its layer and box in the cell's own frame
@@ -43,6 +43,21 @@ proc core::pin {cell name} {
         error "core.tcl: $cell has no label $name"
     }
     return [list $layer {*}$bounds]
+}
+
+# A placed cell's bounding box in the core's frame
+proc core::bounds {name} {
+    ::magic::select cell $name
+    set bounds [::magic::box values]
+    ::magic::select clear
+    return $bounds
+}
+
+# Stop if two horizontal met3 lines 0.30 wide (pads 0.33) come closer than the 0.30 spacing
+proc core::apart {what y1 y2} {
+    if {abs($y1 - $y2) < 0.63} {
+        error "core.tcl: $what are [format %.3f [expr {abs($y1 - $y2)}]] um apart"
+    }
 }
 
 # Place a cell with its origin at (x, y)
@@ -102,12 +117,11 @@ proc core::draw {} {
     variable vdd_rail
     variable decoder_vdd_y
     variable keep_out_x
+    variable vss_rail
     variable vdda_strap
-    variable rows_low_y
 
-    # Start from an empty cell, never from a core.mag that Magic finds on its path
-    ::magic::cellname create core
-    ::magic::load core -silent
+    # Start from an empty cell
+    draw::new core
 
     # Place the columns, bit 0 next to the row drivers
     for {set bit 0} {$bit < $columns} {incr bit} {
@@ -117,9 +131,8 @@ proc core::draw {} {
     # Place the decoder in the core's frame and the detector past bit 15
     core::place decoder 0 0 decoder_0
     core::place detector $array_right $dummy_bottom detector_0
-    ::magic::select cell decoder_0
-    set left [lindex [::magic::box values] 0]
-    ::magic::select clear
+    set left [lindex [core::bounds decoder_0] 0]
+    set detector_right [lindex [core::bounds detector_0] 2]
 
     # Run the strobes over the decoder to the left edge
     foreach {name y} $strobes {
@@ -136,27 +149,22 @@ proc core::draw {} {
     }
     draw::label VDDA metal3 [expr {$left + 0.05}] [expr {$low + 0.05}] [expr {$left + 0.45}] [expr {$high - 0.05}]
 
-    # Return ROWS_LOW from the detector to the left edge. Its via sits at the foot of the
-    # detector's ROWS_LOW met2, below the label, to keep the line 0.30 clear of VDD's route.
-    set y $rows_low_y
-    lassign [core::pin_at detector ROWS_LOW $array_right $dummy_bottom $y] rows_low_x
-    if {$y - 0.15 < $high + 0.30} {
-        error "core.tcl: ROWS_LOW's line is too close to the VDDA strap"
-    }
+    # Join the detector's VSS to bit 15's VSS line
+    lassign [core::pin_at detector VSS $array_right $dummy_bottom] x vss_y
+    set line [expr {$pitch * ($columns - 1) + $vss_x}]
+    core::path [list $x $vss_y $line $vss_y]
+    core::via2 $line $vss_y
+
+    # Return ROWS_LOW from the foot of the detector over row 14 to the left edge
+    lassign [core::pin_at detector ROWS_LOW $array_right $dummy_bottom] rows_low_x y
+    core::apart "ROWS_LOW's line and the VDDA strap" $y $middle
+    core::apart "ROWS_LOW's line and the detector's VSS join" $y $vss_y
     core::path [list $rows_low_x $y [expr {$left + 0.15}] $y]
     draw::label ROWS_LOW metal3 [expr {$left + 0.05}] [expr {$y - 0.10}] [expr {$left + 0.45}] [expr {$y + 0.10}]
 
-    # Join the detector's VSS to bit 15's VSS line
-    lassign [core::pin_at detector VSS $array_right $dummy_bottom] x y
-    set line [expr {$pitch * ($columns - 1) + $vss_x}]
-    core::path [list $x $y $line $y]
-    core::via2 $line $y
-
     # Bring the periphery's VDD rail out past bit 15 and up the detector's right edge to its
     # VDD pin, so that the route crosses neither ROWS_LOW nor VSS
-    ::magic::select cell detector_0
-    set riser [expr {[lindex [::magic::box values] 2] - 0.30}]
-    ::magic::select clear
+    set riser [expr {$detector_right - 0.30}]
     lassign [core::pin_at detector VDD $array_right $dummy_bottom] x y
     if {$riser - $rows_low_x < 0.62} {
         error "core.tcl: no room for VDD between the detector's ROWS_LOW pin and its right edge"
@@ -177,10 +185,26 @@ proc core::draw {} {
     core::via1 $keep_out_x $vdd_rail
     draw::paint m1 $keep_out_x [expr {$vdd_rail - 0.13}] 0.10 [expr {$vdd_rail + 0.13}]
 
-    # Label the decoder's inputs where it has them
-    foreach name {AL3 AL2 AL1 AL0 RWLEN WWLEN FBEN} {
+    # Label the address inputs where the decoder has them, at its left edge
+    foreach name {AL3 AL2 AL1 AL0} {
         lassign [core::pin decoder $name] layer x1 y1 x2 y2
         draw::label $name $layer $x1 $y1 $x2 $y2
+    }
+
+    # Bring the enables out to the left edge on met3. Their met2 lines all start at the
+    # decoder's foot, so the vias climb 0.65 from one line to the next to keep the met3 apart.
+    set step 0
+    foreach name {FBEN WWLEN RWLEN} {
+        lassign [core::pin decoder $name] layer x1 y1 x2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {$y1 + 0.185 + 0.65 * $step}]
+        foreach {strobe strobe_y} $strobes {
+            core::apart "$name's line and $strobe" $y $strobe_y
+        }
+        core::via2 $x $y
+        core::path [list $x $y [expr {$left + 0.15}] $y]
+        draw::label $name metal3 [expr {$left + 0.05}] [expr {$y - 0.10}] [expr {$left + 0.45}] [expr {$y + 0.10}]
+        incr step
     }
 
     # Label each column's DL and Q at its foot
@@ -192,14 +216,17 @@ proc core::draw {} {
     }
 
     # Label the supplies on bit 0's periphery rails
-    draw::label VDD metal1 0.05 -6.77 0.45 -6.57
-    draw::label VSS metal1 0.05 -0.47 0.45 -0.15
+    draw::label VDD metal1 0.05 [expr {$vdd_rail - 0.10}] 0.45 [expr {$vdd_rail + 0.10}]
+    draw::label VSS metal1 0.05 [expr {$vss_rail - 0.16}] 0.45 [expr {$vss_rail + 0.16}]
 }
 
 # Build and write
 ::magic::units microns
 ::magic::snap internal
-::magic::addpath build/layout
+
+# Read the placed cells from build/layout alone. Magic searches the current directory ahead of
+# a path added with addpath, so it would place a stray column.mag from the project's root.
+::magic::path search build/layout
 core::draw
 ::magic::select top cell
 ::magic::gds write build/layout/core.gds

@@ -4,6 +4,16 @@
 
 namespace eval draw {}
 
+# Start a cell empty and make it the edit cell. A cell created first is never read from a
+# .mag that Magic finds on its search path, such as a stray one in the project's root.
+proc draw::new {cell} {
+    if {[cellname list exists $cell] ne "0"} {
+        error "draw.tcl: the cell $cell is drawn twice"
+    }
+    cellname create $cell
+    load $cell -silent
+}
+
 proc draw::box {x1 y1 x2 y2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
@@ -36,7 +46,7 @@ proc draw::label {name layer x1 y1 x2 y2} {
 proc draw::device {cell kind params} {
     global draw_gate
     set parent [cellname list self]
-    load $cell -silent
+    draw::new $cell
     set saved [lindex [units] 0]
     units internal
     set p [sky130::${kind}_defaults]

@@ -234,7 +234,7 @@ proc row::to_sel {x y ym} {
 # under its PMOS.
 proc row::tile {} {
     variable tsel; variable tpa; variable tpb
-    load rowdrv -silent
+    draw::new rowdrv
     set p [row::run {
         {c Q3 V selb} {g PA 0.2 0.42 0.15 0.42} {c Q2 selb -} {g PB 0.2 0.42 0.15 0.42} {c Q1 V S}
         {g SI 0.2 0.84 0.15 0.42} {c Q0 sel sel {pbot 2.10}} {b}
@@ -448,7 +448,7 @@ proc row::pd_unit {u s track} {
 
 proc row::predec {} {
     variable nb; variable pt; variable tl; variable tm; variable tu
-    load predec -silent
+    draw::new predec
     set nb0 $nb; set pt0 $pt
     set nb 0.20; set pt 2.60
     set unit {{g T 0.2 0.64 0.15 0.64} {c c1 y -} {g B 0.2 0.64 0.15 0.64} {c c2 V S {ntop 0.70}}
@@ -535,7 +535,7 @@ proc row::predec {} {
 # spacing to the column periphery's; each output climbs a staircase of jogs to its line. The pl
 # lines stay left of the FB stub's start, whose met1 their vias would crowd.
 proc row::decoder {tile predec} {
-    load decoder -silent
+    draw::new decoder
     array set L {VSS -14.70 VDD -14.24 ph0 -13.78 ph1 -13.32 ph2 -12.62 ph3 -11.80
                  pl0 -11.35 pl1 -10.90 pl2 -10.45 pl3 -10.02}
     set L(RWLEN) [dict get $tile rwlen]
@@ -632,7 +632,7 @@ proc row::decoder {tile predec} {
 # inverter on met2 and fbn climbs back on met2 beside it.
 proc row::detbuf {} {
     variable nb; variable pt
-    load row_detbuf -silent
+    draw::new row_detbuf
     set pt0 $pt; set pt 2.62
     set p [row::run {
         {c R0 rlx rlx {ntop 0.62}} {g I1 0.2 0.84 0.15 0.42} {c R1 V S {ntop 0.57}} {g I2a 0.2 0.84 0.15 0.42}
@@ -675,7 +675,7 @@ proc row::detbuf {} {
 proc row::detector {} {
     variable nb; variable vss
     set buf [row::detbuf]
-    load detector -silent
+    draw::new detector
     set nb0 $nb; set vss0 $vss
     set nb -0.77; set vss -1.085
 

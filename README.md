@@ -127,11 +127,12 @@ and the detector 3.925 by 7.10 um; both pass DRC, LVS and extraction. Their figu
 width's two attempts are in `doc/design-notes.md` (The drawn core).
 
 The core (`layout/core.tcl`, `make core` writes `build/layout/core.gds`) places 16 columns at the
-4.55 um pitch between the decoder and the detector, runs the strobes on met3 to the left edge,
-straps VDDA and returns ROWS_LOW on met3 over the dummy tile, and labels every port. It is 98.27
-by 58.17 um, 5,716 um2 or 22.3 um2 a bit, over the architecture's 21 (`signoff/pending`).
-`signoff run signoff/core.toml` passes DRC, LVS (3,164 devices) and extraction, and catches its
-layout fault; the core's own row is not written yet, so it ends SIGNOFF OPEN.
+4.55 um pitch between the decoder and the detector, runs the strobes and the decoder's enables on
+met3 to the left edge, straps VDDA over the dummy tile, returns ROWS_LOW on met3 over row 14, and
+labels every port. It is 91.645 by 58.165 um, 5,330.5 um2 or 20.82 um2 a bit, inside the
+architecture's 21. `signoff run signoff/core.toml` passes DRC, LVS (3,164 devices) and
+extraction, and catches its layout fault; the core's own row is not written yet, so it ends
+SIGNOFF OPEN.
 
 ## Set-up
 

@@ -228,9 +228,9 @@ signoff/column.toml`, DRC and LVS clean). Its bitcell tile is 4.55 by 2.70 um, a
 above row 15 carries the dummy word lines. WBL, RBL, VSS and VDDA run down the column on met2,
 each row's WWL, FB and RWL cross it on met1, and the periphery's strobes (WDEN, WPRE_B, PRE_B,
 SAE) cross it on met3, so that columns placed side by side join them. DL and Q leave at the
-bottom edge on met2. The core places 16 columns between the decoder and the detector: 98.27 by
-58.17 um, 5,716 um2 or 22.3 um2 a bit (`signoff run signoff/core.toml`, DRC and LVS clean). The cell's NMOS
-are nfet_01v8_lvt under one implant over the tile's N row.
+bottom edge on met2. The core places 16 columns between the decoder and the detector: 91.645
+by 58.165 um, 5,330.5 um2 or 20.82 um2 a bit (`signoff run signoff/core.toml`, DRC and LVS
+clean). The cell's NMOS are nfet_01v8_lvt under one implant over the tile's N row.
 
 ![The drawn column, turned a quarter to the left](column.png)
 

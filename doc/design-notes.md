@@ -355,8 +355,8 @@ gate columns that share diffusion, with every gate's NMOS under its own PMOS on 
 | decoder | 14.92 by 57.88 um (x -14.92 to 0, y -11.68 to 46.20) | 16 rows, dummy row, 2 predecoders | 829 |
 | detector | 3.925 by 7.10 um (y -4.40 to 2.70 in its frame) | 12 | 14 |
 
-Decoder and detector take 891 um2, 3.48 um2 a bit against their 4.5. With the 72.80 um array
-the core's bounding box is 91.65 by 57.88 um, 5,304 um2 (20.7 um2 a bit against 21).
+Decoder and detector take 891 um2, 3.48 um2 a bit against their 4.5. The core assembled on
+them is 91.645 by 58.165 um (Core assembly).
 
 `signoff run build/scratch/rows.toml --only drc,lvs,pex` (a scratch configuration of kind
 analog: the four cells from `build/layout/`) passed DRC in the kit's KLayout deck and in Magic's
@@ -485,42 +485,80 @@ lines' wire loads in `cells/column_sch.spice` are 1.626 fF (WWLD), 1.495 fF (FBD
 WWLD, which can only delay the detector's report.
 
 ### Core assembly
-`layout/core.tcl` (`make core`) loads `column`, `decoder` and `detector` from `build/layout/`,
-places them as the floorplan says, draws the joins below and writes `build/layout/core.gds`.
+`layout/core.tcl` (`make core`) reads `column`, `decoder` and `detector` from `build/layout/`
+alone, places them as the floorplan says, draws the joins below and writes
+`build/layout/core.gds`. The decoder's left edge and the detector's right edge come from the
+placed cells' bounding boxes, and every pin from its label in its cell, so the routes follow
+rows.tcl when the periphery changes.
 
 | net | drawn by core.tcl |
 |---|---|
 | word lines, periphery rails, strobes between columns | nothing: they join by abutment |
-| WDEN, WPRE_B, PRE_B, SAE | met3 from column 0 over the decoder to its left edge (x -18.52) |
+| WDEN, WPRE_B, PRE_B, SAE | met3 from column 0 over the decoder to its left edge (x -14.92) |
+| FBEN, WWLEN, RWLEN | a via2 at the foot of each met2 line (x -12.205, -8.115, -4.09), then met3 to the left edge at y -0.665, -0.015 and 0.635 |
+| AL3 to AL0 | nothing: the decoder's met1 inputs start at its left edge |
 | VDDA | met3 strap over the dummy tile (y 44.00 to 44.40), a via2 on every column's VDDA line |
-| ROWS_LOW | met3 at y 45.05, from the foot of the detector's ROWS_LOW met2 to the left edge |
-| VSS | detector's VSS pin on met3 to bit 15's VSS met2 line (the decoder joins the periphery's VSS rails itself) |
-| VDD, decoder | its VDD met2 line (x -16.30) on met3 at y -4.00 to x -0.20, on met2 down the keep-out to a met1 stub on the periphery's VDD rail |
-| VDD, detector | the periphery's VDD rail out past bit 15 on met1, then a met3 riser along the detector's right edge to its VDD pin |
-| labels | AL3..0, RWLEN, WWLEN, FBEN on the decoder's own label boxes; DL and Q of each bit on met2 at its column's foot; VDD and VSS on bit 0's rails |
+| ROWS_LOW | met3 at y 39.35, from the foot of the detector's ROWS_LOW met2 over row 14 to the left edge |
+| VSS | the detector's VSS pad (74.30, 42.415) on met3 to bit 15's VSS met2 line (the decoder joins the periphery's VSS rails itself) |
+| VDD, decoder | its VDD met2 line (x -14.24) on met3 at y -4.00 to x -0.20, on met2 down the keep-out to a met1 stub on the periphery's VDD rail |
+| VDD, detector | the periphery's VDD rail out past bit 15 on met1, then a met3 riser 0.30 inside the detector's right edge up to its VDD pin |
 
-The core is 98.27 by 58.17 um (x -18.52 to 79.75, y -11.77 to 46.395), 5,716 um2 or 22.3 um2 a
-bit against the architecture's 21 (`signoff/pending`): the decoder is 3.52 um wider than its
-15 um and the detector adds 6.95 um past bit 15. `signoff run signoff/core.toml --only
-drc,lvs,pex` passed DRC in the kit's KLayout deck and in Magic's full rules, LVS (3,164 devices
-and 1,629 nets on both sides, after parallel fingers are merged) and extraction (2,510 fF of
-wiring). The flat netlist of `signoff extract signoff/core.toml core` holds 3,653 MOSFETs and
-18,333 capacitors. The core's row and its bench are not written yet, so the whole run ends
-SIGNOFF OPEN with `core:spec` pending.
+Against the first cut, the strobes and VDDA now end at the repacked decoder's edge (x -14.92
+instead of -18.52), and the decoder's VDD join starts from its line at x -14.24 instead of
+-16.30. ROWS_LOW moved from over the dummy tile (y 45.05) to the detector's foot (y 39.35), and
+the detector's VDD riser to its new right edge. The enables, labelled before on the decoder's
+met2 inside the strip, now leave at the left edge on met3.
+
+Every port is labelled in the top cell `core`. The controller's inputs and ROWS_LOW all leave
+at the left edge, so the macro's straps reach them from one side.
+
+| port | layer | place |
+|---|---|---|
+| AL3, AL2, AL1, AL0 | met1 | left edge, y -1.55, -1.21, -6.65, -6.31 |
+| FBEN, WWLEN, RWLEN | met3 | left edge, y -0.665, -0.015, 0.635 |
+| WDEN, WPRE_B, PRE_B, SAE | met3 | left edge, y -2.00, -6.17, -6.80, -9.37 |
+| ROWS_LOW | met3 | left edge, y 39.35 |
+| VDDA | met3 | left edge, y 44.00 to 44.40 (the strap) |
+| DL[b], Q[b] | met2 | foot of column b (y -11.77), x 4.55 b + 0.80 and 4.55 b + 0.34 |
+| VDD, VSS | met1 | bit 0's periphery rails, y -6.67 and -0.31 |
+
+The core is 91.645 by 58.165 um (x -14.92 to 76.725, y -11.77 to 46.395), 5,330.5 um2 or
+20.82 um2 a bit, inside the architecture's 21 (5,376 um2). Its height is the column's, since
+the decoder (y -11.68 to 46.20) and the detector (y 39.10 to 46.20) stay inside it.
+`signoff run signoff/core.toml` passed DRC in the kit's KLayout deck and in Magic's full rules,
+LVS (3,164 devices and 1,629 nets on both sides, after parallel fingers are merged), extraction
+(2,470 fF of wiring) and its fault, and ended SIGNOFF OPEN with `core:spec` pending, because the
+core's row and its bench are not written yet. The row tile's n-tap implant, which merges with the
+NMOS implant of the tile above, passed the KLayout deck's nsdm rules on the whole core as well.
+The flat netlist of `signoff extract signoff/core.toml core` holds 3,723 MOSFETs and 18,597
+capacitors. `signoff run signoff/column.toml` still ends SIGNOFF PASS, and the column's GDS is
+unchanged.
+
+### The core's area
+The architecture gives the core at most 21 um2 a bit (5,376 um2). Both attempts are
+`signoff run signoff/core.toml` (core.area_um2 from its lvs check).
+
+| attempt | row periphery | core | area | a bit |
+|---|---|---|---|---|
+| 1 | first cut: decoder 18.52 um wide, detector 6.95 um past bit 15 | 98.27 by 58.17 um | 5,716 um2 | 22.3 um2 |
+| 2 | repack: decoder 14.92 um wide, detector 3.925 um past bit 15 | 91.645 by 58.165 um | 5,330.5 um2 | 20.82 um2 |
+
+Attempt 1 missed the budget by 340 um2, all of it in the row periphery's width: the decoder
+was 3.52 um over its 15 um and the detector took 6.95 um where the floorplan leaves 4.0. The
+repack takes 6.625 um off the width, and 45.5 um2 (0.78 um of width) of the budget is left.
 
 ### Core layout fault
 `tests/faults/core_vdda_via.patch` starts the loop that drops each column's VDDA line onto the
 strap at bit 1, a slip that leaves column 0's cells on a VDDA of their own. Planted in a copy and
 rebuilt with `make -B core`, it is caught by the lvs check (`signoff run signoff/core.toml
---only lvs,faults`, 8 s): the layout's VDDA port lacks 34 PMOS bodies and sources, column 0's
-17 cells.
+--only lvs,faults`, 8 to 10 s): the layout's VDDA port lacks 34 PMOS bodies and sources, column
+0's 17 cells. On the repacked rows its hunk starts at line 144 of core.tcl.
 
 ### Failures on the way (assembly)
 - A stale core.mag: LVS of the core on stub decoder and detector cells reported ROWS_LOW shorted
   to VSS, and the GDS held met3 at heights the script no longer drew. An early core.tcl had
   saved core.mag into the project's root, and `load core` read it back and drew on top of it.
-  core.tcl now creates the cell (`cellname create core`) before loading it and writes only the
-  GDS.
+  core.tcl now creates the cell before loading it and writes only the GDS.
 - The first drawn predecoders' n-wells ended at x -0.43, beside the periphery's n-well band
   (y -8.97 to -2.67), 0.43 um from it against the 1.27 um spacing (nwell.2a; Magic also reports
   hvi.5). core.tcl filled the gap for a while (both wells are on VDD); since rows.tcl ends the
@@ -529,6 +567,21 @@ rebuilt with `make -B core`, it is caught by the lvs check (`signoff run signoff
   detector (m3.2). Its via now sits at the foot of the ROWS_LOW met2.
 - The VDDA strap and ROWS_LOW first ran above the column (y 46.45 to 47.37). Over the dummy
   tile, where neither the array nor rows.tcl draws met3, they save 0.98 um of height, 104 um2.
+
+On the repacked rows:
+
+- ROWS_LOW open: the first build on the repacked cells passed DRC, but LVS found port ROWS_LOW
+  without the detector's buffer output. core.tcl still dropped ROWS_LOW's via at y 45.05, where
+  the repacked detector has no ROWS_LOW met2 (it now runs from the detector's foot, y 39.10 to
+  42.14 in the core). The via now sits on the label at the foot and the line runs at y 39.35.
+- Stray cells in the project's root: column.tcl and rows.tcl loaded their cells without
+  creating them, so a .mag of the same name in the root would be read into the new layout. Every
+  script now creates each cell before loading it (`draw::new` in draw.tcl, also for the
+  generators' device cells). With .mag files of every cell then planted in the root, core.tcl
+  still placed the stray column, decoder and detector ("Cell column read from current working
+  directory"), because Magic searches the current directory ahead of a path added with
+  `addpath`. core.tcl now sets its search path to `build/layout` alone, and with the planted
+  files all four GDS come out XOR-identical to a clean build.
 
 ## Figures of the first cut
 
@@ -556,6 +609,9 @@ OPEN) printed the same figures; it runs the macro bench at tt alone for now.
 Every row of the specification and of the project is met in the CI run of 2f68d8e (see
 README). `signoff/pending` holds the project's own open items only: the model bench's time
 budget below and the wire-corner crossing that signoff cannot run.
+
+The core's area (21 um2 a bit) was missed by the first cut of the row periphery and met by its
+repack, at 20.82 um2 a bit. Both attempts are under The drawn core (The core's area).
 
 The macro bench's 15 minutes a run at one thread (R-6) was missed until the CI run of 2f68d8e,
 where each macro run took 659 to 685 s of analysis (11.0 to 11.4 min) with the deck unchanged;
