@@ -1,8 +1,11 @@
 # makeram build
-#   make            the controller for d_cosim and the drawn column's layout
+#   make            the controller for d_cosim, the drawn column, row periphery and core
+#   make rows       the row periphery's layout: decoder and detector
+#   make core       the core's layout: decoder, 16 columns and detector (build/layout/core.gds)
 #   make macro      the macro bench at tt (prints bits_ok and p_macro_uw)
 #   make test       the project's tests (pytest)
 #   make column_sch regenerate cells/column_sch.spice from the drawn column's extraction
+#                   (the wire loads that the wpulse benches copy; no macro bench instantiates it)
 #   make png        the column's layout as doc/column.png and doc/column_bottom.png
 #   make plots      the datasheet's curves (butterfly, access, write of a one) in doc/
 #   make clean      remove what make built
@@ -17,10 +20,12 @@ BUILD    := build
 CTRL_SEQ_SRC := ctrl/ctrl_seq.sv ctrl/ctrl_seq_cosim.sv
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_GDS := $(BUILD)/layout/column.gds
+ROWS_GDS := $(BUILD)/layout/decoder.gds
+CORE_GDS := $(BUILD)/layout/core.gds
 
-.PHONY: all clean macro test stimulus layout column_sch png plots
+.PHONY: all clean macro test stimulus layout rows core column_sch png plots
 
-all: $(BUILD)/ctrl_seq.vvp layout
+all: $(BUILD)/ctrl_seq.vvp layout rows core
 
 # One input vector and one output vector: the wrapper is the root module.
 $(BUILD)/ctrl_seq.vvp: $(CTRL_SEQ_SRC)
@@ -30,14 +35,35 @@ $(BUILD)/ctrl_seq.vvp: $(CTRL_SEQ_SRC)
 # Draw the column with Magic's device generators
 layout: $(COLUMN_GDS)
 
-$(COLUMN_GDS): layout/column.tcl
+$(COLUMN_GDS): layout/column.tcl layout/draw.tcl
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
-# Extract the drawn column, then write the schematic column with its wire loads
+# Draw the row periphery: row driver tile, predecoders, decoder and far-end detector
+rows: $(ROWS_GDS)
+
+$(ROWS_GDS): layout/rows.tcl layout/draw.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@ $(BUILD)/layout/detector.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rows.tcl < /dev/null > $(BUILD)/layout/rows.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/rows.log; exit 1; }
+	@test -s $@ -a -s $(BUILD)/layout/detector.gds \
+	  || { echo "rows: decoder.gds or detector.gds was not written"; tail -20 $(BUILD)/layout/rows.log; exit 1; }
+
+# Place 16 columns between the decoder and the detector
+core: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.tcl layout/draw.tcl $(COLUMN_GDS) $(ROWS_GDS)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(BUILD)/layout/core.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/core.log; exit 1; }
+	@test -s $@ || { echo "core: $@ was not written"; tail -20 $(BUILD)/layout/core.log; exit 1; }
+
+# Extract the drawn column, then write the schematic column with its wire loads. Only the
+# wpulse benches use it now, for their row and bitline loads; the macro runs the drawn core.
 $(BUILD)/extracted/column.spice: $(COLUMN_GDS) cells/column.spice
 	$(SIGNOFF) extract signoff/column.toml column
 

@@ -340,6 +340,249 @@ precharge. Planted in a copy and rebuilt with `make -B layout`, it is caught by 
   transistor netlists at ss give about 0.53 ns (ctrl_time in ngspice). The SDC bounds it at
   1.2 ns (R-10). The access budget's 0.5 ns for this step is an ngspice figure.
 
+## The drawn core
+
+### Row periphery
+`layout/rows.tcl` draws the row driver tile (`rowdrv`), the 2-to-4 predecoder (`predec`), the
+decoder in the core's frame and the far-end detector in about a second (`make rows` writes
+`build/layout/decoder.gds` and `build/layout/detector.gds`). Each cell is one or two runs of
+gate columns that share diffusion, with every gate's NMOS under its own PMOS on one poly.
+
+| cell | size | devices | drawn fingers |
+|---|---|---|---|
+| rowdrv | 14.895 by 2.70 um | 26 | 45 (22 N, 23 P) |
+| predec | 11.07 by 2.78 um | 28 | 32 (14 N, 18 P) |
+| decoder | 14.92 by 57.88 um (x -14.92 to 0, y -11.68 to 46.20) | 16 rows, dummy row, 2 predecoders | 829 |
+| detector | 3.925 by 7.10 um (y -4.40 to 2.70 in its frame) | 12 | 14 |
+
+Decoder and detector take 891 um2, 3.48 um2 a bit against their 4.5. The core assembled on
+them is 91.645 by 58.165 um (Core assembly).
+
+`signoff run build/scratch/rows.toml --only drc,lvs,pex` (a scratch configuration of kind
+analog: the four cells from `build/layout/`) passed DRC in the kit's KLayout deck and in Magic's
+full rules, LVS (26, 28, 498 and 12 devices) and extraction for all four. The seam keep-outs
+were checked on the GDS with KLayout: in x -0.40 to 0 the decoder holds only the met1 word-line
+stubs and the VSS rails at -0.31 and -11.44, its n-well ends at -1.30, every word line reaches
+x = 0, and the detector holds only its three input stubs in x 0 to 0.40 with its n-well from
+1.30.
+
+### The row periphery's width
+The floorplan gives the decoder's strip at most 15 um and leaves 4.0 um for the detector.
+
+| attempt | layout | decoder | detector | checked by |
+|---|---|---|---|---|
+| 1 | each stage's NMOS under its own PMOS, stages apart | 18.52 um | 6.95 um | rows.toml, DRC and LVS pass |
+| 2 | one run of shared-gate columns, NAND gates folded, stages sharing supply columns | 14.92 um | 3.925 um | rows.toml, DRC, LVS and extraction pass |
+
+Attempt 1 missed the budget by 3.5 um. The tile repeats unmirrored at 2.70 um, so 0.52 um of
+every pitch (n-well to the NMOS of the tile above) holds no device, and a gate contact between
+the rows needs 0.595 um (poly contact 0.19 um from N and 0.235 um from P diffusion). An NMOS
+and a PMOS finger in one column share the 1.63 um left, so the series NMOS of the RWL and WWL
+NAND gates (0.84 and 1.0 um) stood under 0.5 um PMOS fingers, and stages whose NMOS and PMOS
+finger counts differed (the WWL driver's 4 against 3) left half-empty columns at the 0.49 um
+pitch of the L 0.2 PMOS. The predecoder, in the same style, was 16.62 um long.
+
+Attempt 2 folds each NAND gate's series pair into four fingers (sel outside, the enable inside
+on one bar), so the NMOS and PMOS finger counts match, and orders the stages (select, FB NAND,
+fbx inverter, FB driver, WWL NAND, WWL driver, RWL NAND, RWL driver) so that every stage but
+the select and the fbx inverter shares its supply columns with its neighbours. The tile has 23
+gate columns and two diffusion breaks. Where two fingers of different height share a contact,
+the shorter one stands 0.28 um off instead of 0.245 um. The select lines, enables and supplies
+run on met2 over the tile's left half, which uses no met2, and the FB and WWL stubs run on met1
+from their drivers. The predecoder is two mirrored pairs of NAND and inverter units around the
+input inverters (11.07 um), and the detector is the NOR3 at the dummy tile's level with the
+fbn inverter and the buffer upside down under their shared VSS rail.
+
+![Row driver tile, row 0 of the decoder (KLayout on build/layout/decoder.gds)](rowdrv.png)
+
+### Failures on the way
+The first cut (attempt 1):
+
+- The generator's NMOS contacts, with fingers at the PMOS pitch of 0.49 um, sit 0.05 um apart
+  and left li slivers; each NMOS contact column is redrawn whole on its grid point.
+- KLayout found nsdm narrower than 0.38 um at every tile boundary: Magic's GDS output bridged
+  the n-tap's implant to the NMOS implant of the tile above, 0.27 um away. The n-tap now ends at
+  2.30 um, 0.49 um from it.
+- A poly join below the N row, for a fifth WWL driver finger, came 0.10 um from the PMOS gate
+  ends of the tile below. The WWL driver's NMOS is now 4 fingers of 0.625 um.
+- A via on a 0.23 um word-line stub (via pad 0.26 um) cannot face the next stub at 0.14 um, so
+  FB and WWL come down from met2 where the neighbouring stub has not started.
+- Jog vias of neighbouring lines met diagonally at 0.11 um. The pl lines are ordered so that
+  neighbours take steps two apart, and the jogs climb in 0.40 um steps.
+- The predecoders first reached x = -0.43, so their n-wells came 0.43 um from the column
+  periphery's. They now end at -1.30, and the VDD, VSS and pl lines moved off their met2.
+- Magic's implant around the RWL driver's last NMOS contact reached x = -0.375, inside the
+  keep-out at the core's seam. That contact's diffusion now ends at -0.53 and its implant at
+  -0.405.
+
+The repack (attempt 2):
+
+- The folded NAND stacks first left two middle nodes (two half stacks), which LVS counted as
+  four devices each. The middle nodes are now contacted and joined by an li bar under the
+  NMOS, and the output's NMOS contact stops short above it.
+- A gate contact centred on its gate fits between neighbouring gates at 0.49 um, but its li
+  comes 0.075 um from an output strap beside it. The straps step 0.06 to 0.14 um aside where a
+  contact lies next to them.
+- A poly contact next to a taller PMOS must keep 0.235 um from it. The RWL NAND's sel contact
+  beside the RWL driver sits low, under a raised rwlb track, and the FB NAND's sel contact sits
+  0.045 um left of its gate.
+- A butted n-tap must span its PMOS's full height and stand 0.30 um from the PMOS gate
+  (nsd.5, poly.6). The tile's tap butts the first VDD column, and the NMOS below reaches as far
+  left, so that the tap's implant and the NMOS implant of the tile above merge over 0.58 um.
+- Magic's upsidedown flips a cell about its bounding box's centre, which first put the
+  detector's buffer on top of the NOR3. The buffer is now placed from its bounding box, flipped
+  and flattened.
+
+### Decoder bench on the drawn decoder
+`benches/decoder.sp` drives the decoder's ports (WWLD, RWLD and FBD out, no dummy row). It
+loads each row and the dummy lines with 16 cells and the drawn row wire of
+`cells/column_sch.spice` (24.2 fF WWL, 20.4 fF RWL, 23.9 fF FB) and puts the detector on the
+dummy lines, on the decoder's supply, so its current is in the decoder's energy and leakage.
+FB's delay is timed from FBEN. The figures at ff (1.95 V, 85 C) come from
+`signoff sim build/scratch/decsim.toml decoder --corner ff -j 1` (kind analog, the locked
+file's corners, the decoder from `build/layout/decoder.gds` with `parasitics = "c"`): ext 1 on
+the first cut (141 s), ext 2 on the repacked decoder (175 s), and the same with `--schematic`
+(sch, 99 s). The detector stays a schematic in this bench.
+
+| figure | ext 1 (first cut) | ext 2 (repack) | sch |
+|---|---|---|---|
+| RWLEN to RWL5 | 0.181 ns | 0.159 ns | 0.139 ns |
+| WWLEN to WWL10 | 0.226 ns | 0.228 ns | 0.201 ns |
+| FBEN to FB10 low | 0.192 ns | 0.190 ns | 0.155 ns |
+| WWL10 low to FB10 high, end of a write (at least 0.050 ns) | 0.167 ns | 0.181 ns | 0.153 ns |
+| enable low to ROWS_LOW high | 0.541 ns | 0.550 ns | 0.500 ns |
+| FB10 high to ROWS_LOW high | 0.200 ns | 0.201 ns | 0.200 ns |
+| RWL5 low to ROWS_LOW high | 0.194 ns | 0.193 ns | 0.189 ns |
+| highest unselected WWL or RWL | 3.9 mV | 4.5 mV | 2.0 mV |
+| lowest unselected FB, below VDD | 5.0 mV | 8.5 mV | 0.9 mV |
+| energy of a read, of a write | 0.875, 1.503 pJ | 0.847, 1.506 pJ | 0.585, 1.188 pJ |
+| standby current | 0.054 uA | 0.061 uA | 0.056 uA |
+
+The repack shortened RWL's rise by 22 ps, because rwlb now runs under 1 um on li from the RWL
+NAND beside its driver instead of 6 um on met2. The WWL-to-FB gap grew by 14 ps and ROWS_LOW's
+rise moved by 9 ps, which is in the decoder's dummy row, since the detector is a schematic
+here. Unselected FB lines dip 3.5 mV further, probably through the PB track, which runs 0.185 um
+above the FB stub for 2.8 um (no run has isolated it). Extraction gives 457 fF of wiring for the whole decoder.
+
+At ss (1.6 V, -40 C) the first cut gave, on the extracted decoder: RWLEN to RWL5 0.387 ns,
+WWLEN to WWL10 0.489 ns, FBEN to FB10 low 0.413 ns, WWL10 low to FB10 high 0.462 ns, enable
+low to ROWS_LOW high 1.478 ns. The repacked decoder was run at ff only.
+
+### Column: the dummy tile and DL
+`layout/column.tcl` draws a 17th tile, `tile_dummy`, above row 15 (y 43.50 to 46.20). It is the
+cell tile with its WBL and RBL met2 stopped 0.30 um short of both tile edges and its WBL strapped
+on met1 to the tile's VSS tap, so that it shares no bitline with rows 0 to 15 (DR-14) while
+WWLD, FBD and RWLD see a row's gates. LVS matches it to `Xcd` of `cells/column.spice`, its RBL
+the local net rbld. DL no longer crosses the column on met3, which would have joined DL from
+column to column: the met3 runs only between the write driver's two DL gate contacts (x 1.36 to
+2.76), and DL comes down on met2 at x 0.80 to the bottom edge, where it is labelled beside Q.
+
+The column is 4.55 by 58.17 um, 264.65 um2 (y -11.77 to 46.395: the top tile's P2 gate contact
+stands 0.195 um above its 2.70 um pitch). `signoff run signoff/column.toml` ended SIGNOFF PASS,
+with column_read0 at 0.851 ns at worst of tt, ss and ff (ext) and its fault caught. The dummy
+lines' wire loads in `cells/column_sch.spice` are 1.626 fF (WWLD), 1.495 fF (FBD) and 1.254 fF
+(RWLD) against row 15's 1.513, 1.494 and 1.276 fF. The strap's met1 beside WWL adds 7 % to
+WWLD, which can only delay the detector's report.
+
+### Core assembly
+`layout/core.tcl` (`make core`) reads `column`, `decoder` and `detector` from `build/layout/`
+alone, places them as the floorplan says, draws the joins below and writes
+`build/layout/core.gds`. The decoder's left edge and the detector's right edge come from the
+placed cells' bounding boxes, and every pin from its label in its cell, so the routes follow
+rows.tcl when the periphery changes.
+
+| net | drawn by core.tcl |
+|---|---|
+| word lines, periphery rails, strobes between columns | nothing: they join by abutment |
+| WDEN, WPRE_B, PRE_B, SAE | met3 from column 0 over the decoder to its left edge (x -14.92) |
+| FBEN, WWLEN, RWLEN | a via2 at the foot of each met2 line (x -12.205, -8.115, -4.09), then met3 to the left edge at y -0.665, -0.015 and 0.635 |
+| AL3 to AL0 | nothing: the decoder's met1 inputs start at its left edge |
+| VDDA | met3 strap over the dummy tile (y 44.00 to 44.40), a via2 on every column's VDDA line |
+| ROWS_LOW | met3 at y 39.35, from the foot of the detector's ROWS_LOW met2 over row 14 to the left edge |
+| VSS | the detector's VSS pad (74.30, 42.415) on met3 to bit 15's VSS met2 line (the decoder joins the periphery's VSS rails itself) |
+| VDD, decoder | its VDD met2 line (x -14.24) on met3 at y -4.00 to x -0.20, on met2 down the keep-out to a met1 stub on the periphery's VDD rail |
+| VDD, detector | the periphery's VDD rail out past bit 15 on met1, then a met3 riser 0.30 inside the detector's right edge up to its VDD pin |
+
+Against the first cut, the strobes and VDDA now end at the repacked decoder's edge (x -14.92
+instead of -18.52), and the decoder's VDD join starts from its line at x -14.24 instead of
+-16.30. ROWS_LOW moved from over the dummy tile (y 45.05) to the detector's foot (y 39.35), and
+the detector's VDD riser to its new right edge. The enables, labelled before on the decoder's
+met2 inside the strip, now leave at the left edge on met3.
+
+Every port is labelled in the top cell `core`. The controller's inputs and ROWS_LOW all leave
+at the left edge, so the macro's straps reach them from one side.
+
+| port | layer | place |
+|---|---|---|
+| AL3, AL2, AL1, AL0 | met1 | left edge, y -1.55, -1.21, -6.65, -6.31 |
+| FBEN, WWLEN, RWLEN | met3 | left edge, y -0.665, -0.015, 0.635 |
+| WDEN, WPRE_B, PRE_B, SAE | met3 | left edge, y -2.00, -6.17, -6.80, -9.37 |
+| ROWS_LOW | met3 | left edge, y 39.35 |
+| VDDA | met3 | left edge, y 44.00 to 44.40 (the strap) |
+| DL[b], Q[b] | met2 | foot of column b (y -11.77), x 4.55 b + 0.80 and 4.55 b + 0.34 |
+| VDD, VSS | met1 | bit 0's periphery rails, y -6.67 and -0.31 |
+
+The core is 91.645 by 58.165 um (x -14.92 to 76.725, y -11.77 to 46.395), 5,330.5 um2 or
+20.82 um2 a bit, inside the architecture's 21 (5,376 um2). Its height is the column's, since
+the decoder (y -11.68 to 46.20) and the detector (y 39.10 to 46.20) stay inside it.
+`signoff run signoff/core.toml` passed DRC in the kit's KLayout deck and in Magic's full rules,
+LVS (3,164 devices and 1,629 nets on both sides, after parallel fingers are merged), extraction
+(2,470 fF of wiring) and its fault, and ended SIGNOFF OPEN with `core:spec` pending, because the
+core's row and its bench are not written yet. The row tile's n-tap implant, which merges with the
+NMOS implant of the tile above, passed the KLayout deck's nsdm rules on the whole core as well.
+The flat netlist of `signoff extract signoff/core.toml core` holds 3,723 MOSFETs and 18,597
+capacitors. `signoff run signoff/column.toml` still ends SIGNOFF PASS, and the column's GDS is
+unchanged.
+
+### The core's area
+The architecture gives the core at most 21 um2 a bit (5,376 um2). Both attempts are
+`signoff run signoff/core.toml` (core.area_um2 from its lvs check).
+
+| attempt | row periphery | core | area | a bit |
+|---|---|---|---|---|
+| 1 | first cut: decoder 18.52 um wide, detector 6.95 um past bit 15 | 98.27 by 58.17 um | 5,716 um2 | 22.3 um2 |
+| 2 | repack: decoder 14.92 um wide, detector 3.925 um past bit 15 | 91.645 by 58.165 um | 5,330.5 um2 | 20.82 um2 |
+
+Attempt 1 missed the budget by 340 um2, all of it in the row periphery's width: the decoder
+was 3.52 um over its 15 um and the detector took 6.95 um where the floorplan leaves 4.0. The
+repack takes 6.625 um off the width, and 45.5 um2 (0.78 um of width) of the budget is left.
+
+### Core layout fault
+`tests/faults/core_vdda_via.patch` starts the loop that drops each column's VDDA line onto the
+strap at bit 1, a slip that leaves column 0's cells on a VDDA of their own. Planted in a copy and
+rebuilt with `make -B core`, it is caught by the lvs check (`signoff run signoff/core.toml
+--only lvs,faults`, 8 to 10 s): the layout's VDDA port lacks 34 PMOS bodies and sources, column
+0's 17 cells. On the repacked rows its hunk starts at line 144 of core.tcl.
+
+### Failures on the way (assembly)
+- A stale core.mag: LVS of the core on stub decoder and detector cells reported ROWS_LOW shorted
+  to VSS, and the GDS held met3 at heights the script no longer drew. An early core.tcl had
+  saved core.mag into the project's root, and `load core` read it back and drew on top of it.
+  core.tcl now creates the cell before loading it and writes only the GDS.
+- The first drawn predecoders' n-wells ended at x -0.43, beside the periphery's n-well band
+  (y -8.97 to -2.67), 0.43 um from it against the 1.27 um spacing (nwell.2a; Magic also reports
+  hvi.5). core.tcl filled the gap for a while (both wells are on VDD); since rows.tcl ends the
+  predecoders at x -1.30, the fill is gone and the core passes DRC without it.
+- ROWS_LOW's line, drawn at its label's height, came 0.08 um from the VDD route to the
+  detector (m3.2). Its via now sits at the foot of the ROWS_LOW met2.
+- The VDDA strap and ROWS_LOW first ran above the column (y 46.45 to 47.37). Over the dummy
+  tile, where neither the array nor rows.tcl draws met3, they save 0.98 um of height, 104 um2.
+
+On the repacked rows:
+
+- ROWS_LOW open: the first build on the repacked cells passed DRC, but LVS found port ROWS_LOW
+  without the detector's buffer output. core.tcl still dropped ROWS_LOW's via at y 45.05, where
+  the repacked detector has no ROWS_LOW met2 (it now runs from the detector's foot, y 39.10 to
+  42.14 in the core). The via now sits on the label at the foot and the line runs at y 39.35.
+- Stray cells in the project's root: column.tcl and rows.tcl loaded their cells without
+  creating them, so a .mag of the same name in the root would be read into the new layout. Every
+  script now creates each cell before loading it (`draw::new` in draw.tcl, also for the
+  generators' device cells). With .mag files of every cell then planted in the root, core.tcl
+  still placed the stray column, decoder and detector ("Cell column read from current working
+  directory"), because Magic searches the current directory ahead of a path added with
+  `addpath`. core.tcl now sets its search path to `build/layout` alone, and with the planted
+  files all four GDS come out XOR-identical to a clean build.
+
 ## Figures of the first cut
 
 These are superseded by README's results table: the corners, the periphery's PMOS and the
@@ -366,6 +609,9 @@ OPEN) printed the same figures; it runs the macro bench at tt alone for now.
 Every row of the specification and of the project is met in the CI run of 2f68d8e (see
 README). `signoff/pending` holds the project's own open items only: the model bench's time
 budget below and the wire-corner crossing that signoff cannot run.
+
+The core's area (21 um2 a bit) was missed by the first cut of the row periphery and met by its
+repack, at 20.82 um2 a bit. Both attempts are under The drawn core (The core's area).
 
 The macro bench's 15 minutes a run at one thread (R-6) was missed until the CI run of 2f68d8e,
 where each macro run took 659 to 685 s of analysis (11.0 to 11.4 min) with the deck unchanged;
