@@ -6,7 +6,7 @@
 #   make test       the project's tests (pytest)
 #   make column_sch regenerate cells/column_sch.spice from the drawn column's extraction
 #                   (the wire loads that the wpulse benches copy; no macro bench instantiates it)
-#   make png        the column's layout as doc/column.png and doc/column_bottom.png
+#   make png        the core's and the column's layout as doc/core.png, doc/column.png and doc/column_bottom.png
 #   make plots      the datasheet's curves (butterfly, access, write of a one) in doc/
 #   make clean      remove what make built
 
@@ -74,7 +74,8 @@ $(BUILD)/column_sch.spice: tools/column_sch.py cells/column.spice $(BUILD)/extra
 column_sch: $(BUILD)/column_sch.spice
 	cp $< cells/column_sch.spice
 
-png: $(COLUMN_GDS)
+png: $(COLUMN_GDS) $(CORE_GDS)
+	$(KLAYOUT_PYTHON) tools/layout_png.py $(CORE_GDS) doc/core.png --upright --width 900
 	$(KLAYOUT_PYTHON) tools/layout_png.py $(COLUMN_GDS) doc/column.png
 	$(KLAYOUT_PYTHON) tools/layout_png.py $(COLUMN_GDS) doc/column_bottom.png --width 1000 --span -12 6
 

@@ -33,6 +33,8 @@ def main():
     parser.add_argument("--width", type=int, default=1200, help="picture width in pixels")
     parser.add_argument("--span", type=float, nargs=2, metavar=("FROM", "TO"),
                         help="show only this range of the column's height (um)")
+    parser.add_argument("--upright", action="store_true",
+                        help="draw the layout as it lies, not turned (for the core, wider than tall)")
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):
@@ -40,17 +42,19 @@ def main():
     print(f"layout_png: drawing {args.gds}")
     with tempfile.TemporaryDirectory() as folder:
         view = lay.LayoutView()
-        view.load_layout(turned(args.gds, folder), True)
+        view.load_layout(args.gds if args.upright else turned(args.gds, folder), True)
         if os.path.isfile(LAYER_PROPERTIES):
             view.load_layer_props(LAYER_PROPERTIES)
         else:
             print(f"layout_png: no layer properties at {LAYER_PROPERTIES}, default colours")
         view.max_hier()
+        # Hide the port labels: at this scale they cover the devices
+        view.set_config("text-visible", "false")
         box = view.active_cellview().cell.dbbox()
         if box.empty():
             sys.exit("layout_png: the top cell is empty")
         # the column's height runs along -x once turned
-        if args.span:
+        if args.span and not args.upright:
             low, high = sorted(args.span)
             box = db.DBox(-high, box.bottom, -low, box.top)
         view.zoom_box(box.enlarged(0.2, 0.2))
