@@ -25,7 +25,7 @@ set xtrtol=7
 run
 let half = vdd_v/2
 
-* measure the end of the last read (word 0, falling edge 75 ns): SAE low before RWL, and
+* measure the end of the third read (word 0, falling edge 75 ns): SAE low before RWL, and
 * bit 15's sense output still until the latch has closed
 meas tran tr_sae when v(xdut.sae)=$&half fall=1 from=74n to=84n
 meas tran tr_rwl when v(xdut.xcore.rwl0)=$&half fall=1 from=74n to=84n

@@ -113,3 +113,24 @@ def test_buffered_stimulus_starts_each_ramp_at_its_step():
     fall = [(m, start) for m, start, v in d0 if edge < m < edge + 1e-9 and v == "0"]
     assert len(fall) == 1 and abs(fall[0][1] - (edge + 0.3e-9)) < 1e-15
     assert abs(fall[0][0] - (edge + 0.35e-9)) < 1e-15
+
+
+def test_ramps_keep_their_edge_past_one_microsecond():
+    # 110 cycles after reset run to 1.13 us; each source's every ramp must keep its 100 ps
+    cycles = pattern._reset() + [pattern.Cycle("write", w % 16, 0x5A5A ^ w) if w % 2 else pattern.Cycle("read", (w - 1) % 16)
+                                 for w in range(1, 111)]
+    text = pattern.stimulus("access", cycles)
+    end = float(text.split(".param t_end=")[1].split()[0])
+    assert end > 1e-6
+    print(f"stimulus of {len(cycles)} cycles to {end * 1e9:.1f} ns")
+    late = 0
+    for line in text.splitlines():
+        if not line.startswith("V"):
+            continue
+        words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        points = [(float(words[i]), words[i + 1]) for i in range(0, len(words), 2)]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if v0 != v1:
+                assert abs((t1 - t0) - pattern.EDGE) < 1e-15, (line.split()[0], t0, t1)
+                late += t0 > 1e-6
+    assert late > 100

@@ -74,8 +74,9 @@ def table(sequence, events, glitches=()):
 
 def access_cases():
     names = ["time", "v(clk)"] + [f"v(q{bit})" for bit in range(pattern.BITS)]
-    # Reads of the access sequence: 0 (0x5555), 15 (0xAAAA), 0 (0x5555). Crossings sit at
-    # the delay plus half the ramp (20 ps).
+    # Reads of the access sequence: 0 (0x5555), 15 (0xAAAA), 0 (0x5555), 1 (0xFFFF), 15
+    # (0x0000), 15 (0x0000 again), 1 (0xFFFF), 15 (0x0000). Crossings sit at the delay plus
+    # half the ramp (20 ps).
     def first(number, bit, new):
         if number == 2 and bit == 4 and new:
             return 2.0e-9        # the worst rise: 2.02 ns
@@ -105,6 +106,24 @@ def access_cases():
         return 50e-9 if (number == 2 and bit == 2) else 1.2e-9
     t, columns = table("access", outputs("access", stuck))
     write("access_stuck.dat", "access probe: q2 never settles in the last read: an error", names, columns)
+
+    # Q's first change: q3 pulses high from 0.70 to 1.0 ns into the read of 0x0000 over 0x0000
+    # (read 5), and q6 falls early, 0.90 ns into read 1; in the second file the two times are
+    # swapped. Every other Q moves at 1.1 ns or later, so the first change is 0.72 ns in both.
+    reads = pattern.reads(pattern.access())
+    def early(fall_at):
+        def delays(number, bit, new):
+            if number == 1 and bit == 6:
+                return fall_at
+            return (1.4e-9 if new else 1.1e-9) + 0.01e-9 * bit
+        return delays
+    for name, fall_at, pulse_at in (("access_first_pulse.dat", 0.9e-9, 0.7e-9),
+                                    ("access_first_fall.dat", 0.7e-9, 0.9e-9)):
+        edge = reads[5][1]
+        t, columns = table("access", outputs("access", early(fall_at)),
+                           glitches=[(3, edge + pulse_at, edge + 1.0e-9, 1)])
+        write(name, f"access probe: q3 pulses at {pulse_at * 1e9:.2f} ns in read 5, q6 falls at "
+                    f"{fall_at * 1e9:.2f} ns in read 1: first change 0.72 ns", names, columns)
 
 
 def bits_cases():
