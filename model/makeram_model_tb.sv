@@ -25,26 +25,32 @@ module makeram_model_tb;
       .LEAK_UA(LEAK_UA)
   );
 
-  // Last change of each Q
+  // Last change of each Q, and its first after the edge
   real         last_change [0:15];
+  real         first_change [0:15];
   logic [15:0] q_before = 'x;
+  real         last_edge = 0.0;
 
   always @(Q) begin
     for (int bit_index = 0; bit_index < 16; bit_index++)
-      if (Q[bit_index] !== q_before[bit_index]) last_change[bit_index] = $realtime;
+      if (Q[bit_index] !== q_before[bit_index]) begin
+        last_change[bit_index] = $realtime;
+        if (first_change[bit_index] <= last_edge) first_change[bit_index] = $realtime;
+      end
     q_before = Q;
   end
 
   // Reads of the cycle before, checked at the end of that cycle
   logic        last_was_read = 0;
   logic [15:0] last_expected;
-  real         last_edge;
   logic [15:0] held;
   logic        held_known = 0;
   logic        timing = 0;
   real         worst_access = 0.0;
+  real         q_first = 1.0e9;
   integer      read_errors = 0;
   integer      timed_bits = 0;
+  integer      q_pulses = 0;
   logic [15:0] memory [0:15];
 
   task automatic check_last_read;
@@ -53,6 +59,12 @@ module makeram_model_tb;
       read_errors++;
       $display("read at %0.3f ns: Q = %h, expected %h", last_edge, Q, last_expected);
     end else if (timing && held_known) begin
+      // a Q that moved and came back to the held value pulsed
+      for (int bit_index = 0; bit_index < 16; bit_index++)
+        if (first_change[bit_index] > last_edge) begin
+          if (first_change[bit_index] - last_edge < q_first) q_first = first_change[bit_index] - last_edge;
+          if (last_expected[bit_index] === held[bit_index]) q_pulses++;
+        end
       for (int bit_index = 0; bit_index < 16; bit_index++)
         if (last_expected[bit_index] !== held[bit_index]) begin
           if (last_change[bit_index] <= last_edge)
@@ -218,17 +230,25 @@ module makeram_model_tb;
     RST_N = 1;
     idle();
 
-    // access sequence: both edges of every Q
+    // access sequence, as the access bench's: both edges of every Q, then every Q falling at
+    // once, a read of 0x0000 over 0x0000 and every Q rising at once
     write(4'd0, 16'h5555);
     write(4'd15, 16'hAAAA);
     timing = 1;
     read(4'd0);
     read(4'd15);
     read(4'd0);
+    write(4'd15, 16'h0000);
+    write(4'd1, 16'hFFFF);
+    read(4'd1);
+    read(4'd15);
+    read(4'd15);
+    read(4'd1);
+    read(4'd15);
     idle();
     timing = 0;
     if (read_errors != 0) $fatal(1, "the access sequence read wrong data");
-    if (timed_bits != 32) $fatal(1, "the access sequence timed %0d bit edges, not 32", timed_bits);
+    if (timed_bits != 88) $fatal(1, "the access sequence timed %0d bit edges, not 88", timed_bits);
 
     // shortest write pulse, both values, on the core alone
     shortest_write(1'b0, wpulse0);
@@ -249,6 +269,8 @@ module makeram_model_tb;
     standby1 = LEAK_UA;
 
     $display("model_t_access_ns = %.5f", worst_access);
+    $display("model_t_q_first_ns = %.5f", q_first);
+    $display("model_q_pulses = %0d", q_pulses);
     $display("model_t_wpulse0_ns = %.5f", wpulse0);
     $display("model_t_wpulse1_ns = %.5f", wpulse1);
     $display("model_t_wpulse_ns = %.5f", (wpulse0 > wpulse1) ? wpulse0 : wpulse1);

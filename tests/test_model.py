@@ -68,6 +68,23 @@ def test_access_on_the_read_of_a_one(model, tmp_path):
     assert figures["model_t_access_ns"] == pytest.approx(2.1, abs=0.002)
 
 
+def test_q_pulses_on_a_read_of_a_zero_over_a_zero(model, tmp_path):
+    # The latch opens 0.6 + 0.3 ns after CLK while SO still shows the precharged RBL, so each
+    # Q of the read of 0x0000 over 0x0000 goes high at 0.9 ns and back at 1.7 ns.
+    code, figures, _ = run(model, params(tmp_path))
+    assert code == 0
+    assert figures["model_t_q_first_ns"] == pytest.approx(0.9, abs=0.002)
+    assert figures["model_q_pulses"] == 16
+
+
+def test_no_pulse_when_the_bitline_trips_first(model, tmp_path):
+    # RWL 0.2 + trip 0.3 ns is ahead of the latch's opening at 0.9 ns: Q moves once a read.
+    code, figures, _ = run(model, params(tmp_path, t_clk_rwl_ns=0.2, t_rwl_q0_ns=0.3))
+    assert code == 0
+    assert figures["model_q_pulses"] == 0
+    assert figures["model_t_q_first_ns"] == pytest.approx(0.9, abs=0.002)
+
+
 @pytest.mark.parametrize("pulse", [1.6, 0.3])
 def test_write_pulse_is_the_cell_figure(model, tmp_path, pulse):
     # 0.3 ns is shorter than WWL's fall delay (0.5 ns): the clock phase must then be shorter

@@ -44,6 +44,7 @@ def test_parse_model_output():
     # model_t_wpulse0_ns and model_t_wpulse1_ns must not stand in for model_t_wpulse_ns.
     assert figures["model_t_wpulse_ns"] == pytest.approx(0.93)
     assert figures["model_t_access_ns"] == pytest.approx(1.765)
+    assert figures["model_t_q_first_ns"] == pytest.approx(0.91)
     assert figures["pattern_errors"] == 0
 
 
@@ -120,3 +121,17 @@ def test_drawn_cell_without_capacitors_fails():
     netlist = (CASES / "model_column_small.spice").read_text()
     with pytest.raises(BenchError):
         model_bench.drawn_cell(netlist, 7)
+
+
+def test_levels_that_the_netlist_holds_are_not_included(tmp_path):
+    # A drawn core comes in the netlist: rowpath must include decoder but not core again.
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt core A B\nR1 A B 1\n.ends core\n")
+    env = {"dir": str(tmp_path), "header": "header.spice", "netlist": str(netlist)}
+    text = model_bench.assemble("rowpath", env).read_text()
+    includes = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".include")]
+    assert str(ROOT / "cells" / "decoder.spice") in includes
+    assert str(ROOT / "cells" / "core.spice") not in includes
+    netlist.write_text(".subckt column A B\nR1 A B 1\n.ends column\n")
+    text = model_bench.assemble("rowpath", env).read_text()
+    assert str(ROOT / "cells" / "core.spice") in text

@@ -30,18 +30,19 @@ PARAMETERS = [
 ]
 
 # Figures that the model prints
-MODEL_FIGURES = ["model_t_access_ns", "model_t_wpulse_ns", "model_standby0_ua", "model_standby1_ua",
-                 "pattern_errors"]
+MODEL_FIGURES = ["model_t_access_ns", "model_t_q_first_ns", "model_t_wpulse_ns", "model_standby0_ua",
+                 "model_standby1_ua", "pattern_errors"]
 
-# Level files that each deck needs (the netlist brings the leaf cells and the drawn column)
+# Level files that each deck needs. The netlist brings the leaf cells, the drawn column and,
+# once drawn, the core; a level that the netlist already holds is not included again.
 LEVELS = {
-    "rowpath": ["decoder", "dummyrow"],
+    "rowpath": ["core", "decoder"],
     "colread": [],
     "wpulse_cell": [],
     "wpulse_column": [],
     "leak_cell": [],
-    "leak_periph": ["decoder", "dummyrow"],
-    "access_ref": ["makeram", "ctrl", "core", "decoder", "dummyrow", "column_sch"],
+    "leak_periph": ["decoder"],
+    "access_ref": ["makeram", "ctrl", "core", "decoder"],
 }
 
 # Decks whose cell under test is the schematic bitcell with the drawn row's wire loads
@@ -59,7 +60,7 @@ DECK_FIGURES = {
     "wpulse_cell": ["t_wpulse_ns", "t_wpulse1_ns", "t_wpulse0_ns"],
     "wpulse_column": ["t_wpulse_ns", "t_wpulse1_ns", "t_wpulse0_ns"],
     "leak_cell": ["i_cell0_ua", "i_cell1_ua", "i_cell0_wbl_ua", "i_cell1_wbl_ua"],
-    "leak_periph": ["i_column0_ua", "i_column1_ua", "i_decoder_ua", "i_ctrl_time_ua"],
+    "leak_periph": ["i_column0_ua", "i_column1_ua", "i_decoder_ua", "i_ctrl_time_ua", "i_dummy_ua"],
     "access_ref": [],
 }
 
@@ -156,8 +157,12 @@ def kit_cells(netlist_text, pdk_root):
     """The kit's transistor netlists of the fixture cells that the netlist lacks."""
     library = (Path(pdk_root) / KIT_LIBRARY).read_text()
     text = [subckt_text(library, cell, "the kit's library") for cell in FIXTURE_CELLS
-            if not re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.MULTILINE | re.IGNORECASE)]
+            if not has_subckt(netlist_text, cell)]
     return "\n\n".join(text) + "\n"
+
+
+def has_subckt(netlist_text, name):
+    return re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.MULTILINE | re.IGNORECASE) is not None
 
 
 def subckt_text(netlist_text, name, source="the netlist"):
@@ -207,13 +212,18 @@ def assemble(deck, env, body_extra=""):
     source = (DECKS / f"{deck}.sp").read_text().splitlines()
     title, body = source[0], source[1:]
     run_dir = Path(env["dir"])
+    netlist = Path(env["netlist"]).read_text()
     lines = [title,
              f".include {env['header']}",
              f".include {env['netlist']}",
              f".include {run_dir / 'kit_cells.spice'}"]
     if deck in DRAWN_CELL_DECKS:
-        lines.append(f".include {run_dir / 'drawn_cell.spice'}")
+        cell_file = run_dir / "drawn_cell.spice"
+        cell_file.write_text(drawn_cell(netlist, ROW))
+        lines.append(f".include {cell_file}")
     for level in LEVELS[deck]:
+        if has_subckt(netlist, level):
+            continue
         path = ROOT / "cells" / f"{level}.spice"
         if level == "ctrl":
             # Name the compiled ctrl_seq by its absolute path, as signoff does for its decks.
@@ -264,7 +274,8 @@ def block_runs(env):
     values["i_cell1_ua"] = cells["i_cell1_ua"] + cells["i_cell1_wbl_ua"]
     periphery = block_figures("leak_periph", env)
     values["i_periph_ua"] = (8 * (periphery["i_column0_ua"] + periphery["i_column1_ua"])
-                             + periphery["i_decoder_ua"] + periphery["i_ctrl_time_ua"])
+                             + periphery["i_decoder_ua"] + periphery["i_ctrl_time_ua"]
+                             + periphery["i_dummy_ua"])
     return values
 
 
@@ -300,7 +311,7 @@ def model_figures(text):
 
 
 def access_reference(env):
-    """The access sequence on the macro with bit 15 extracted, timed by tools/access.py."""
+    """The access sequence on the macro, timed by tools/access.py: {t_access_ns, t_q_first_ns}."""
     stim = ROOT / "benches" / "stim" / "access.spice"
     # the harness's buffers, the macro and its loads; the netlist holds the blocks
     harness = [line for name in ("harness.spice", "dut.spice")
@@ -317,7 +328,7 @@ def access_reference(env):
     (run_dir / "access_ref_post.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"tools/access.py exited with {result.returncode}: {result.stderr.strip()}")
-    return parse_figures(result.stdout, ["t_access_ns"], "tools/access.py")["t_access_ns"]
+    return parse_figures(result.stdout, ["t_access_ns", "t_q_first_ns"], "tools/access.py")
 
 
 def environment():
@@ -331,11 +342,10 @@ def environment():
             raise BenchError(f"{variable} is not set")
         env[key] = value
     netlist = Path(env["netlist"]).read_text()
-    if not re.search(r"^\.subckt\s+column\s", netlist, re.MULTILINE | re.IGNORECASE):
+    if not has_subckt(netlist, "column"):
         raise BenchError("the netlist has no column")
     Path(env["dir"]).mkdir(parents=True, exist_ok=True)
     (Path(env["dir"]) / "kit_cells.spice").write_text(kit_cells(netlist, env["pdk_root"]))
-    (Path(env["dir"]) / "drawn_cell.spice").write_text(drawn_cell(netlist, ROW))
     return env
 
 
@@ -345,7 +355,8 @@ def main(argv):
         if argv[:1] == ["--only"] and len(argv) == 2:
             deck = argv[1]
             if deck == "access_ref":
-                print(f"t_access_ns = {access_reference(env):.5f}")
+                for name, value in access_reference(env).items():
+                    print(f"{name} = {value:.5f}")
             else:
                 for name, value in block_figures(deck, env).items():
                     print(f"{name} = {value:.6g}")
@@ -374,9 +385,10 @@ def main(argv):
             print(f"{name} = {values[name]:.6g}")
         for name in MODEL_FIGURES:
             print(f"{name} = {model[name]:.6g}")
-        print(f"ref_t_access_ns = {ref_access:.5f}")
+        print(f"ref_t_access_ns = {ref_access['t_access_ns']:.5f}")
+        print(f"ref_t_q_first_ns = {ref_access['t_q_first_ns']:.5f}")
         print(f"ref_t_wpulse_ns = {ref_wpulse:.5f}")
-        print(f"access_error_pct = {error_pct(model['model_t_access_ns'], ref_access):.4f}")
+        print(f"access_error_pct = {error_pct(model['model_t_access_ns'], ref_access['t_access_ns']):.4f}")
         print(f"wpulse_error_pct = {error_pct(model['model_t_wpulse_ns'], ref_wpulse):.4f}")
         return 0
     except (BenchError, OSError) as error:

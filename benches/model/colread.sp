@@ -1,22 +1,24 @@
 * model colread: read path of the extracted column, row 15 from its row driver
 
-* the other 15 columns' cells on row 15, and 15 of the row's 16 wire shares
-.subckt rowrest WWL RWL FB BL VDDA VSS
-XC1 WWL FB RWL BL BL VDDA VSS bitcell
-XC2 WWL FB RWL BL BL VDDA VSS bitcell
-XC3 WWL FB RWL BL BL VDDA VSS bitcell
-XC4 WWL FB RWL BL BL VDDA VSS bitcell
-XC5 WWL FB RWL BL BL VDDA VSS bitcell
-XC6 WWL FB RWL BL BL VDDA VSS bitcell
-XC7 WWL FB RWL BL BL VDDA VSS bitcell
-XC8 WWL FB RWL BL BL VDDA VSS bitcell
-XC9 WWL FB RWL BL BL VDDA VSS bitcell
-XC10 WWL FB RWL BL BL VDDA VSS bitcell
-XC11 WWL FB RWL BL BL VDDA VSS bitcell
-XC12 WWL FB RWL BL BL VDDA VSS bitcell
-XC13 WWL FB RWL BL BL VDDA VSS bitcell
-XC14 WWL FB RWL BL BL VDDA VSS bitcell
-XC15 WWL FB RWL BL BL VDDA VSS bitcell
+* The other 15 columns' cells on row 15, and 15 of the row's 16 wire shares. Their WBL
+* takes bit 15's data, so the row holds one word: on the read of 0x0000 all 16 read stacks
+* are on, and RWL15 rises into their gates over formed channels, the slowest read.
+.subckt rowrest WWL RWL FB WBL BL VDDA VSS
+XC1 WWL FB RWL WBL BL VDDA VSS bitcell
+XC2 WWL FB RWL WBL BL VDDA VSS bitcell
+XC3 WWL FB RWL WBL BL VDDA VSS bitcell
+XC4 WWL FB RWL WBL BL VDDA VSS bitcell
+XC5 WWL FB RWL WBL BL VDDA VSS bitcell
+XC6 WWL FB RWL WBL BL VDDA VSS bitcell
+XC7 WWL FB RWL WBL BL VDDA VSS bitcell
+XC8 WWL FB RWL WBL BL VDDA VSS bitcell
+XC9 WWL FB RWL WBL BL VDDA VSS bitcell
+XC10 WWL FB RWL WBL BL VDDA VSS bitcell
+XC11 WWL FB RWL WBL BL VDDA VSS bitcell
+XC12 WWL FB RWL WBL BL VDDA VSS bitcell
+XC13 WWL FB RWL WBL BL VDDA VSS bitcell
+XC14 WWL FB RWL WBL BL VDDA VSS bitcell
+XC15 WWL FB RWL WBL BL VDDA VSS bitcell
 CWWL WWL VSS 22.69f
 CRWL RWL VSS 19.13f
 CFB FB VSS 22.41f
@@ -60,6 +62,7 @@ Xd_wden g_wden 0 0 vdd vdd wden sky130_fd_sc_hd__buf_4
 Xd_pre pre_on 0 0 vdd vdd pre_b sky130_fd_sc_hd__inv_8
 Xd_wpre pre_on 0 0 vdd vdd wpre_b sky130_fd_sc_hd__inv_8
 Xb_dl s_dl 0 0 vddi vddi dl sky130_fd_sc_hd__buf_2
+Xb_wblr s_dl 0 0 vddi vddi wblr sky130_fd_sc_hd__buf_4
 CW_RWLEN rwlen 0 9f
 CW_WWLEN wwlen 0 9f
 CW_FBEN fben 0 9f
@@ -74,7 +77,7 @@ Xb_on vddi 0 0 vddi vddi on sky130_fd_sc_hd__buf_2
 Xb_off 0 0 0 vddi vddi off sky130_fd_sc_hd__buf_2
 Xb_bl vddi 0 0 vddi vddi bl sky130_fd_sc_hd__buf_4
 Xrd on on rwlen wwlen fben wwl15 rwl15 fb15 vdd 0 rowdrv
-XR wwl15 rwl15 fb15 bl vdda 0 rowrest
+XR wwl15 rwl15 fb15 wblr bl vdda 0 rowrest
 
 * place the extracted column, Q into a kit inverter
 Xcol off off off off off off off off off off off off off off off wwl15
