@@ -13,9 +13,9 @@ VVDDI vddi 0 {vdd}
 
 * save what the probes read
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.sae) v(xdut.pre_b) v(xdut.wden) v(xdut.wpre_b) v(xdut.xcore.xcol15.so)
-+ v(xdut.xcore.rwl0) v(xdut.xcore.wwl15) v(xdut.xcore.fb15)
-+ v(xdut.xcore.rwl15) v(xdut.xcore.rbl15)
++ v(sae) v(pre_b) v(wden) v(wpre_b) v(xcore.xcol15.so)
++ v(xcore.rwl0) v(xcore.wwl15) v(xcore.fb15)
++ v(xcore.rwl15) v(xcore.rbl15)
 .tran 50p {t_end}
 
 .control
@@ -27,20 +27,20 @@ let half = vdd_v/2
 
 * measure the end of the third read (word 0, falling edge 75 ns): SAE low before RWL, and
 * bit 15's sense output still until the latch has closed
-meas tran tr_sae when v(xdut.sae)=$&half fall=1 from=74n to=84n
-meas tran tr_rwl when v(xdut.xcore.rwl0)=$&half fall=1 from=74n to=84n
-meas tran tr_pre when v(xdut.pre_b)=$&half fall=1 from=74n to=84n
-meas tran tr_so when v(xdut.xcore.xcol15.so)=$&half fall=1 from=74n to=84n
+meas tran tr_sae when v(sae)=$&half fall=1 from=74n to=84n
+meas tran tr_rwl when v(xcore.rwl0)=$&half fall=1 from=74n to=84n
+meas tran tr_pre when v(pre_b)=$&half fall=1 from=74n to=84n
+meas tran tr_so when v(xcore.xcol15.so)=$&half fall=1 from=74n to=84n
 let latch_margin_ns = (tr_so - tr_sae)*1e9
 let gap_sae_rwl_ns = (tr_rwl - tr_sae)*1e9
 let gap_rwl_pre_ns = (tr_pre - tr_rwl)*1e9
 print latch_margin_ns gap_sae_rwl_ns gap_rwl_pre_ns
 
 * measure the end of the write of word 15 (falling edge 45 ns): WWL, FB, WDEN, precharge
-meas tran tw_wwl when v(xdut.xcore.wwl15)=$&half fall=1 from=44n to=54n
-meas tran tw_fb when v(xdut.xcore.fb15)=$&half rise=1 from=44n to=54n
-meas tran tw_wden when v(xdut.wden)=$&half fall=1 from=44n to=54n
-meas tran tw_wpre when v(xdut.wpre_b)=$&half fall=1 from=44n to=54n
+meas tran tw_wwl when v(xcore.wwl15)=$&half fall=1 from=44n to=54n
+meas tran tw_fb when v(xcore.fb15)=$&half rise=1 from=44n to=54n
+meas tran tw_wden when v(wden)=$&half fall=1 from=44n to=54n
+meas tran tw_wpre when v(wpre_b)=$&half fall=1 from=44n to=54n
 let gap_wwl_fb_ns = (tw_fb - tw_wwl)*1e9
 let gap_fb_wden_ns = (tw_wden - tw_fb)*1e9
 let gap_wden_wpre_ns = (tw_wpre - tw_wden)*1e9
@@ -52,7 +52,7 @@ set wr_vecnames
 wrdata q.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * write bit 15's read path for tools/plots.py
-wrdata read15.dat v(clk) v(xdut.xcore.rwl0) v(xdut.xcore.rwl15) v(xdut.xcore.rbl15) v(xdut.xcore.xcol15.so) v(xdut.sae) v(q15)
+wrdata read15.dat v(clk) v(xcore.rwl0) v(xcore.rwl15) v(xcore.rbl15) v(xcore.xcol15.so) v(sae) v(q15)
 rusage all
 quit
 .endc

@@ -16,8 +16,8 @@ VVDDI vddi 0 {vdd}
 
 * save what the probes read
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ i(vvdd) i(vvdda) v(xdut.wden) v(xdut.wpre_b) v(xdut.pre_b) v(xdut.sae)
-+ v(xdut.xcore.wwl0) v(xdut.xcore.fb0) v(xdut.xcore.rwl2)
++ i(vvdd) i(vvdda) v(wden) v(wpre_b) v(pre_b) v(sae)
++ v(xcore.wwl0) v(xcore.fb0) v(xcore.rwl2)
 
 * Keep the 0.1 ns step limit: at 0.25 ns the interpolated FB-to-WDEN gap moves by 30 ps.
 .tran 0.1n {t_end}
@@ -37,10 +37,10 @@ print p_macro_uw
 
 * measure the end of the write of word 0 (cycle 19, falling edge 205 ns) at bit 15: WWL low,
 * FB high, WDEN low, then WBL precharge, each after the one before
-meas tran tw_wwl when v(xdut.xcore.wwl0)=$&half fall=1 from=204n to=214n
-meas tran tw_fb when v(xdut.xcore.fb0)=$&half rise=1 from=204n to=214n
-meas tran tw_wden when v(xdut.wden)=$&half fall=1 from=204n to=214n
-meas tran tw_wpre when v(xdut.wpre_b)=$&half fall=1 from=204n to=214n
+meas tran tw_wwl when v(xcore.wwl0)=$&half fall=1 from=204n to=214n
+meas tran tw_fb when v(xcore.fb0)=$&half rise=1 from=204n to=214n
+meas tran tw_wden when v(wden)=$&half fall=1 from=204n to=214n
+meas tran tw_wpre when v(wpre_b)=$&half fall=1 from=204n to=214n
 let gap_wwl_fb_ns = (tw_fb - tw_wwl)*1e9
 let gap_fb_wden_ns = (tw_wden - tw_fb)*1e9
 let gap_wden_wpre_ns = (tw_wpre - tw_wden)*1e9
@@ -48,9 +48,9 @@ print gap_wwl_fb_ns gap_fb_wden_ns gap_wden_wpre_ns
 
 * measure the end of the read of word 2 (cycle 20, falling edge 215 ns): SAE low before RWL,
 * and RBL precharge after both
-meas tran tr_sae when v(xdut.sae)=$&half fall=1 from=214n to=224n
-meas tran tr_rwl when v(xdut.xcore.rwl2)=$&half fall=1 from=214n to=224n
-meas tran tr_pre when v(xdut.pre_b)=$&half fall=1 from=214n to=224n
+meas tran tr_sae when v(sae)=$&half fall=1 from=214n to=224n
+meas tran tr_rwl when v(xcore.rwl2)=$&half fall=1 from=214n to=224n
+meas tran tr_pre when v(pre_b)=$&half fall=1 from=214n to=224n
 let gap_sae_rwl_ns = (tr_rwl - tr_sae)*1e9
 let gap_rwl_pre_ns = (tr_pre - tr_rwl)*1e9
 print gap_sae_rwl_ns gap_rwl_pre_ns

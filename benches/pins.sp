@@ -18,7 +18,7 @@ VVDDI vddi 0 {vdd}
 
 * save what the probes read
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(d0) v(xdut.xctrl.xtime.lopen)
++ v(d0) v(xctrl.xtime.lopen)
 .tran 0.1n {t_end}
 
 .control
@@ -32,7 +32,7 @@ let half = vdd_v/2
 * takes the complement 0.3 ns after CLK: the latches' enable falls after CLK rises, and the
 * margin is the time from its fall to D0's change
 meas tran t_clk when v(clk)=$&half rise=1 from=199n to=201n
-meas tran t_lopen when v(xdut.xctrl.xtime.lopen)=$&half fall=1 from=199n to=201n
+meas tran t_lopen when v(xctrl.xtime.lopen)=$&half fall=1 from=199n to=201n
 meas tran t_d0 when v(d0)=$&half fall=1 from=200n to=201n
 let hold_ns = (t_d0 - t_clk)*1e9
 let latch_close_ns = (t_lopen - t_clk)*1e9

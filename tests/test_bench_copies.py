@@ -111,3 +111,34 @@ def test_a_changed_model_or_size_is_found():
     wider = cell.replace("XMA WBL WWL q VSS sky130_fd_pr__nfet_01v8_lvt w=0.6", "XMA WBL WWL q VSS sky130_fd_pr__nfet_01v8_lvt w=0.7")
     assert sorted(differences(wider, bench)) == ["XQA: w=0.6 l=0.5, want w=0.7 l=0.5", "XRA: w=8.4 l=0.5, want w=9.8 l=0.5"]
     assert differences(cell.replace("XMR1 ", "XMQ1 "), bench) == ["XRR: the cell has no XMR1"]
+
+
+def instances(text):
+    """{instance: [nets..., subcircuit]} with continuation lines joined, lower case."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return {words[0].lower(): [word.lower() for word in words[1:]]
+            for words in map(str.split, lines) if words[0][0] in "xX"}
+
+
+def test_bench_places_the_macro_as_makeram_does():
+    # benches/dut.spice places makeram's two blocks itself: the same cells on the same nets,
+    # the subcircuit's ports taken to the bench's nets of the same name and VSS to 0.
+    macro = (ROOT / "cells" / "makeram.spice").read_text()
+    ports = re.search(r"(?ms)^\.subckt makeram (.*?)^X", macro).group(1).replace("+", " ").split()
+    bench = instances((ROOT / "benches" / "dut.spice").read_text())
+    inside = instances(re.search(r"(?ms)^\.subckt makeram.*?^\.ends", macro).group(0).split("\n", 1)[1])
+    rename = {port.lower(): "0" if port == "VSS" else port.lower() for port in ports}
+    for name, nets in inside.items():
+        print(f"checking {name} ({nets[-1]})")
+        assert bench[name] == [rename.get(net, net) for net in nets], name
+
+
+def test_core_instance_is_one_line():
+    # signoff finds the core's instance only on a line that also names the cell
+    lines = [line for line in (ROOT / "benches" / "dut.spice").read_text().splitlines() if line.lower().startswith("xcore ")]
+    assert len(lines) == 1 and lines[0].split()[-1] == "core"

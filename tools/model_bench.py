@@ -42,7 +42,7 @@ LEVELS = {
     "wpulse_column": [],
     "leak_cell": [],
     "leak_periph": ["decoder"],
-    "access_ref": ["makeram", "ctrl", "core", "decoder"],
+    "access_ref": ["ctrl", "core", "decoder"],
 }
 
 # Decks whose cell under test is the schematic bitcell with the drawn row's wire loads

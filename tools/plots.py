@@ -128,6 +128,15 @@ def butterfly(config, reuse):
     save(figure, PLOTS["butterfly"][4])
 
 
+def probe(table, name):
+    """A node by its schematic name, or as signoff names it in the flat extracted core."""
+    flat = re.sub(r"^(xcore\.)(.*)\.", lambda match: match[1] + match[2].replace(".", "_") + "_", name)
+    for key in (name, flat):
+        if key in table or f"v({key})" in table:
+            return column(table, key)
+    return column(table, name)
+
+
 def access(config, reuse):
     path, values, folder = simulate(config, "access", reuse)
     table = read(path)
@@ -149,14 +158,14 @@ def access(config, reuse):
     window = (t > 57) & (t < 81)
     figure, rows = plt.subplots(4, 1, figsize=SIZE, sharex=True)
     traces = [
-        [("clk", "CLK", "black"), ("xdut.sae", "SAE", "tab:purple")],
-        [("xdut.xcore.rwl15", "RWL15", "tab:blue"), ("xdut.xcore.rwl0", "RWL0", "tab:cyan")],
-        [("xdut.xcore.rbl15", "RBL, bit 15", "tab:red"), ("xdut.xcore.xcol15.so", "SO, bit 15", "tab:orange")],
+        [("clk", "CLK", "black"), ("sae", "SAE", "tab:purple")],
+        [("xcore.rwl15", "RWL15", "tab:blue"), ("xcore.rwl0", "RWL0", "tab:cyan")],
+        [("xcore.rbl15", "RBL, bit 15", "tab:red"), ("xcore.xcol15.so", "SO, bit 15", "tab:orange")],
         [("q15", "Q15", "tab:green")],
     ]
     for axes, group in zip(rows, traces):
         for name, label, color in group:
-            axes.plot(t[window], column(table, name)[window], color=color, label=label, lw=1.2)
+            axes.plot(t[window], probe(table, name)[window], color=color, label=label, lw=1.2)
         axes.set_ylim(-0.2, vdd + 0.2)
         axes.set_yticks([0, vdd], ["0", f"{vdd:.1f}"])
         axes.legend(loc="center right", fontsize=7, ncol=1, framealpha=0.8)
@@ -168,7 +177,7 @@ def access(config, reuse):
     rows[3].set_xlabel("time (ns)")
     rows[1].set_ylabel("V")
     rows[0].set_title(f"Read of a one (word 15) and a zero (word 0) at bit 15; worst access {max(worst.values()):.2f} ns\n"
-                      f"access bench, ss, 1.6 V, -40 C, macro with bit 15 extracted (capacitance), bits 0 to 14 schematic",
+                      f"access bench, ss, 1.6 V, -40 C, macro with the extracted core (capacitance)",
                       fontsize=9)
     figure.tight_layout(h_pad=0.2)
     save(figure, PLOTS["access"][4])
