@@ -5,7 +5,9 @@ Every finding of makeram's design reviews, with its failing case, its severity, 
 the reason for none) and the test or run that covers it, with that run's result. The plan's
 first review gave DR-1 to DR-9, a second review of the plan gave its cases 1 to 3 (S-1 to S-3
 here), the review of the first whole macro gave R-1 to R-7, and the work on the model, the
-controller's flow and the faults gave R-8 to R-12. Severity is *high* where the
+controller's flow and the faults gave R-8 to R-12. Of the review of the finished specification
+(R-13 to R-17) and that of the plan's next phase (DR-10 to DR-14), R-13, R-14, R-17 and DR-12
+are here. Severity is *high* where the
 macro would return wrong data, *medium* where a limit or a figure is at risk, and *low* for
 the record.
 
@@ -256,3 +258,49 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - None: a run that is not measured fails its rows in signoff, so it is not a pass.
      - wpulse (CI).
      - Open; no sample of the CI run is unwritable.
+   * - R-13
+     - tools/pattern.py printed PWL times with five significant digits: past 1 us a 100 ps ramp
+       rounds onto one point, so a clock edge becomes a step.
+     - medium
+     - Times to seven significant digits; the committed stimulus files regenerated.
+     - tests/test_pattern.py: a 112-cycle sequence to 1.13 us, every ramp of every source
+       100 ps.
+     - Fixed: the test passes (``make test``) and fails with the old format.
+   * - R-14
+     - Q pulses high on every read of a 0 over a held 0 (the latch opens on the precharged
+       RBL), and the datasheet gave no output hold.
+     - medium
+     - tools/access.py prints Q's first 50% crossing after CLK over every read
+       (``t_q_first_ns``); the access sequence reads 0x0000 over 0x0000. The timed model keeps
+       the pulse and prints ``model_t_q_first_ns``. The datasheet's text waits for CI's
+       figures; an SAE timed by a replica bitline is later work.
+     - tests/test_access.py (0.72 ns known answer, both orders, no move and a garbled table
+       fail); tests/test_model.py (16 pulses, none when RBL trips first); access bench at tt,
+       ss, ff and fs (``signoff sim --schematic``).
+     - t_q_first_ns on the schematic core, -40 / 85 C: tt 0.527 / 0.513, ss 0.879 / 0.808, ff
+       0.370 / 0.398, fs 0.660 / 0.653 ns. Not yet run on the drawn core.
+   * - R-17
+     - The access bench and the model's read delays missed the slowest read: every Q falling
+       at once (0x0000 over 0xFFFF), which depends on the row.
+     - medium
+     - The access sequence adds 0x0000 over 0xFFFF in row 15, the slowest row of access_rows
+       (every row so); tools/access.py times every read that changes a bit. The model's
+       colread and rowpath runs read with all 16 stacks of row 15 on, and the model's access
+       sequence is the bench's.
+     - access_rows at fs 1.6 V -40 C; access at fs and ss; colread and rowpath at fs -40 C
+       (``signoff sim --schematic`` and the decks alone).
+     - Rows 0 to 14 0.904 to 0.906 ns, row 15 0.913 ns (sch, fs -40 C): the bound over the
+       rows is row 15. Access at fs -40 / 85 C 0.901 / 0.954 ns before, 0.911 / 0.961 after;
+       ss 1.141 / 1.149 ns (sch). t_rwl_q0 0.489 to 0.513 ns, t_clk_rwl 0.445 to 0.447 ns.
+       model_access on the drawn core is not yet run.
+   * - DR-12
+     - circuit_rwl_pullup patched cells/rowdrv.spice, which the drawn core replaces with its
+       extraction, so read_access would no longer catch it.
+     - medium
+     - circuit_sae_clock patches cells/ctrl_time.spice (SAE's buffer on CLK) and names
+       read_access; circuit_fb_gate (bitcell, hold_snm_mean_ss_85C) stays. The row driver's
+       layout fault belongs to the core's configuration.
+     - A patched copy: access at ss (``signoff sim --schematic``) and the rowpath deck at ss
+       -40 C.
+     - Caught: both access runs fail (read cycle 9, q1 never settles); rowpath completes with
+       t_clk_sae_ns 0.172 against 0.423 ns.

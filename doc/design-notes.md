@@ -340,6 +340,120 @@ precharge. Planted in a copy and rebuilt with `make -B layout`, it is caught by 
   transistor netlists at ss give about 0.53 ns (ctrl_time in ngspice). The SDC bounds it at
   1.2 ns (R-10). The access budget's 0.5 ns for this step is an ngspice figure.
 
+## The whole core
+
+The core's schematic (decoder, 16 columns, detector, no wire loads) stands in every
+macro-level bench until the drawn core exists, so the figures here are from `signoff sim
+... --schematic` (sch) unless a note says otherwise. Each run is one bench at one corner on one
+thread, `-j 1 --out build/sim/NAME`.
+
+### Stimulus times lost their ramps past 1 us (R-13)
+- Seen: tools/pattern.py printed each PWL time with five significant digits, so past 1 us a
+  100 ps ramp rounds onto one point (1.02995 and 1.03005 us both print as 1.0300e-06).
+- Fix: seven significant digits. tests/test_pattern.py builds a sequence of 112 cycles that
+  runs to 1.13 us and checks that every ramp of every source keeps its 100 ps (it fails with
+  the old format). The committed stimulus files are regenerated (`make stimulus`).
+
+### The slowest read (R-17)
+- Seen: the access bench read 0x5555 and 0xAAAA in rows 0 and 15, while a read of 0x0000 over
+  0xFFFF, every Q falling at once, was up to 3.7 % slower, and the model's one read delay a
+  corner was taken from neither.
+- The bound over the rows: the development bench access_rows reads every row as 0x0000 over
+  a held 0xFFFF (53 cycles). At fs 1.6 V -40 C (sch, 12.9 min) rows 0 to 14 took 0.9044 to
+  0.9063 ns and row 15 0.9125 ns, so row 15 is the slowest by 6.2 ps and the rows span
+  8.1 ps. Every row in the access bench itself would take about 13 minutes a run against
+  3.7 now, about 1.1 h more CPU over CI's two access runs and five model references, against
+  the 3.5 h budget, so the access bench reads row 15 (`pattern.SLOW_ROW`). access_rows must be
+  run again on the drawn core, whose rows differ in their wires.
+- Fix: the access sequence keeps its first eight cycles (the end-of-cycle probes and the
+  datasheet's curve read them) and adds a read of 0xFFFF, a read of 0x0000 over it in row 15,
+  a read of 0x0000 over 0x0000 (where Q pulses, R-14), a read of 0xFFFF and again 0x0000 over
+  it: 15 cycles in all. tools/access.py times every read that changes a bit and prints the
+  worst of each row beside the worst over all.
+- The model's block runs now take that read. In colread the other 15 cells of row 15 take
+  bit 15's data, so on the read of 0x0000 all 16 read stacks are on and RWL15 rises into
+  their gates over formed channels; rowpath writes row 15 with 0x0000 before its read. The
+  model's access sequence is the bench's.
+
+| run (sch) | before | after |
+|---|---|---|
+| access, fs 1.6 V -40 C: t_access_ns | 0.9014 | 0.9108 |
+| access, fs 1.6 V 85 C: t_access_ns | 0.9540 | 0.9607 |
+| access, ss 1.6 V -40 C and 85 C: t_access_ns | - | 1.1407, 1.1489 |
+| colread, fs -40 C: t_rwl_q0_ns (the other 15 cells at 1, then at 0) | 0.4893 | 0.5130 |
+| rowpath, fs -40 C: t_clk_rwl_ns (row 15 at 1, then at 0) | 0.4450 | 0.4470 |
+| access, fs: analysis time a run | 124, 114 s (8 cycles) | 226, 193 s (15 cycles) |
+
+The access runs held 2.52 GB each ('Maximum ngspice program size'). colread ran on the
+schematic column with the lumped wires of its deck, so its sum with rowpath (0.960 ns) is not
+comparable with the schematic core, which has no wires; model_access is judged on the drawn
+core.
+
+### Q's first change after the clock (R-14)
+The output latch opens with SAE while SO still shows the precharged RBL, so on a read of a 0
+over a held 0 Q goes high and comes back once RBL trips. tools/access.py prints the earliest
+50% crossing of any Q after the clock's rise, over every read, as `t_q_first_ns`: the output
+hold. The access sequence's read of 0x0000 over 0x0000 makes every Q pulse.
+
+| corner (sch, access bench) | t_q_first_ns | t_access_ns |
+|---|---|---|
+| tt 1.8 V -40 C | 0.5267 | 0.7005 |
+| tt 1.8 V 85 C | 0.5130 | 0.7453 |
+| ss 1.6 V -40 C | 0.8794 | 1.1407 |
+| ss 1.6 V 85 C | 0.8081 | 1.1489 |
+| ff 1.95 V -40 C | 0.3695 | 0.5229 |
+| ff 1.95 V 85 C | 0.3980 | 0.5660 |
+| fs 1.6 V -40 C | 0.6603 | 0.9108 |
+| fs 1.6 V 85 C | 0.6527 | 0.9607 |
+
+The timed model keeps the pulse (its latch opens at t_clk_sae + t_sae_q1, its RBL trips at
+t_clk_rwl + t_rwl_q0): tests/test_model.py counts 16 pulses on that read and no pulse when the
+trip comes first, and the model bench prints `model_t_q_first_ns` beside the transistors'
+`ref_t_q_first_ns`.
+
+### Model block runs on the new hierarchy
+- rowpath simulates the controller's timing half and the whole core (the schematic now, the
+  extraction once the core is drawn) in place of the decoder with lumped row loads: one write
+  of 0x0000 to row 15, its read, one write of 0xFFFF. At fs -40 C it took 94 s (58 s of
+  analysis) and 3.17 GB.
+- leak_periph stays on the schematic blocks (two column peripheries, the decoder, the
+  detector, the 16 dummy cells). The extraction adds only capacitance, which moves no standby
+  current, and the flat core has one VDD for its periphery and for the WBL precharge that
+  feeds the cells, which the model counts with each cell.
+- The model bench's full run needs the drawn column (its drawn cell and write-pulse search),
+  whose extraction fails until the column with its dummy tile is merged; its time is in the
+  next note once it runs.
+
+### Planted faults under the drawn core (DR-12)
+- Seen: circuit_rwl_pullup patched cells/rowdrv.spice, which the drawn core replaces with its
+  extraction, so read_access would no longer see it.
+- Fix: circuit_sae_clock patches cells/ctrl_time.spice, which every macro-level bench still
+  simulates as a schematic: SAE's buffer takes CLK instead of the read clock gate. Checked on
+  a patched copy with `signoff sim signoff/makeram.toml access --corner ss --schematic`: both
+  runs fail (tools/access.py: read cycle 9, q1 never settles at 1, because the write before it
+  set every Q to 1), so read_access is not measured and fails. The model's rowpath run on the
+  same copy completes with t_clk_sae_ns 0.172 against 0.423 ns (ss -40 C, sch). The bitcell
+  fault circuit_fb_gate still reaches hold_snm_mean_ss_85C through the snm bench.
+
+### WWL low to FB high on the wire-less schematic core
+- Seen: the access bench on the schematic core gave 44.3 ps from WWL15 low to FB15 high at ff
+  1.95 V -40 C, under the 50 ps of the end-of-cycle budget; 51.2 ps at ff 85 C, 69 to 81 ps
+  at tt and fs, 93 to 116 ps at ss (sch). With the drawn column's wire loads the same gap was
+  164 ps at ff (CI run of 2f68d8e, ext).
+- Cause: the core's schematic has had no wire loads since e3282dd. FB rises through its weak
+  pull-up and WWL falls through a wide pull-down, so the row wire delays FB's rise more than
+  WWL's fall, and without it the gap shrinks.
+- Fix: none in the benches. The drawn core brings the row wires back; the gap is judged on
+  its extraction (access and macro at every corner, and the wire-corner crossing).
+
+### Probes into the flat core
+signoff's extraction is flat, with x1/n written x1_n, and signoff renames a deck's probes to
+match only below an instance at the deck's top level whose line names the extracted cell. A
+probe through the makeram subcircuit (v(xdut.xcore.xcol15.so)) is never renamed. So
+benches/dut.spice places the controller and the core as cells/makeram.spice does, the core's
+instance on one line, and the decks probe v(xcore.xcol15.so) and v(sae).
+tests/test_bench_copies.py holds both instances to cells/makeram.spice.
+
 ## Figures of the first cut
 
 These are superseded by README's results table: the corners, the periphery's PMOS and the
@@ -557,3 +671,10 @@ capacitance; bit 15 stayed as extracted. Every end-of-cycle gap stayed above 50 
 | RWL low to PRE_B low | 0.468 | 0.465 | 0.474 | 0.470 |
 | latch_margin_ns | 0.929 | 0.934 | 0.987 | 0.996 |
 | t_access_ns | 0.767 | 0.788 | 0.827 | 0.842 |
+
+On the drawn core the crossing has a tool of its own, tools/wire_corner.py: it takes a finished
+`signoff sim signoff/makeram.toml access --corner ff` run on the extracted core, multiplies
+every capacitor of the core's subcircuit by a factor (1.3 for high wire capacitance), reruns
+the deck in a folder of its own and prints the end-of-cycle gaps and the access figures. It
+runs once at the crossing, outside CI, and gates nothing.
+
