@@ -69,3 +69,13 @@ def test_command_fails_on_a_missing_run(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "wire_corner.py"), str(tmp_path / "none"), "1.3",
                            str(tmp_path / "out")], capture_output=True, text=True)
     assert done.returncode != 0 and "gap_" not in done.stdout
+
+
+def test_startup_file_is_found_above_the_run(tmp_path):
+    run = tmp_path / "out" / "spec" / "access" / "ff"
+    run.mkdir(parents=True)
+    with pytest.raises(WireError):
+        wire_corner.startup_folder(run)
+    (tmp_path / "out" / "spice").mkdir()
+    (tmp_path / "out" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    assert wire_corner.startup_folder(run) == tmp_path / "out" / "spice"

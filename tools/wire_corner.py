@@ -7,9 +7,11 @@ FACTOR, reruns the deck in a folder of its own and prints the deck's end-of-cycl
 the access figures of tools/access.py.
 
 Usage: python3 tools/wire_corner.py RUN_FOLDER FACTOR OUT_FOLDER
-RUN_FOLDER holds run.sp and cells.spice of `signoff sim ... access` (its cosim folder too).
+RUN_FOLDER holds run.sp and cells.spice of `signoff sim ... access`; the run's ngspice
+start-up file is found in the spice/ folder of its output folder.
 """
 
+import os
 import re
 import shutil
 import subprocess
@@ -68,6 +70,14 @@ def scale_capacitors(text, subckt, factor):
     return "\n".join(lines) + "\n", count, before
 
 
+def startup_folder(run_folder):
+    """The folder of ngspice's start-up file that signoff wrote for the run (OUT/spice)."""
+    for folder in [run_folder, *run_folder.parents][:5]:
+        if (folder / "spice" / ".spiceinit").is_file():
+            return folder / "spice"
+    raise WireError(f"no spice/.spiceinit above {run_folder}: the run's ngspice settings are unknown")
+
+
 def figures(text, names):
     """The value of each name from its "name = number" line in an ngspice log."""
     found = {}
@@ -103,10 +113,12 @@ def main(argv):
             shutil.copy(cosim, out / cosim.name)
         vdd = float(re.search(r"^\.param vdd=(\S+)", (out / "run.sp").read_text(), re.MULTILINE).group(1))
 
-        # run the deck and time the reads
+        # run the deck with the run's own start-up file, and time the reads
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(startup_folder(source.resolve())))
         print(f"wire_corner: ngspice -b {out / 'run.sp'}", file=sys.stderr)
         with open(out / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT,
+                                  env=environment)
         if done.returncode != 0:
             raise WireError(f"ngspice exited with {done.returncode}; see {out / 'run.log'}")
         gaps = figures((out / "run.log").read_text(), GAPS)
