@@ -1,4 +1,4 @@
-* model access_ref: clock rise to valid output on the macro, bit 15 extracted
+* model access_ref: clock rise to valid output on the macro, the core extracted
 
 * power the macro; drivers and loads run from vddi
 VVDD vdd 0 {vdd}
@@ -20,6 +20,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata q.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+rusage all
 quit
 .endc
 .end

@@ -490,9 +490,8 @@ trip comes first, and the model bench prints `model_t_q_first_ns` beside the tra
   detector, the 16 dummy cells). The extraction adds only capacitance, which moves no standby
   current, and the flat core has one VDD for its periphery and for the WBL precharge that
   feeds the cells, which the model counts with each cell.
-- The model bench's full run needs the drawn column (its drawn cell and write-pulse search),
-  whose extraction fails until the column with its dummy tile is merged; its time is in the
-  next note once it runs.
+- The model bench's full run needs the drawn column (its drawn cell and write-pulse search);
+  its time on the drawn core is in the next section.
 
 ### Planted faults under the drawn core (DR-12)
 - Seen: circuit_rwl_pullup patched cells/rowdrv.spice, which the drawn core replaces with its
