@@ -606,8 +606,10 @@ thread, `-j 1 --out build/sim/NAME`.
   0.9063 ns and row 15 0.9125 ns, so row 15 is the slowest by 6.2 ps and the rows span
   8.1 ps. Every row in the access bench itself would take about 13 minutes a run against
   3.7 now, about 1.1 h more CPU over CI's two access runs and five model references, against
-  the 3.5 h budget, so the access bench reads row 15 (`pattern.SLOW_ROW`). access_rows must be
-  run again on the drawn core, whose rows differ in their wires.
+  the 3.5 h budget, so the access bench reads row 15 (`pattern.SLOW_ROW`). On the drawn core
+  (ext, fs 1.6 V -40 C, 22.9 min, 2.80 GB) the rows span 2.5 ps: rows 0 and 14 1.3887 ns,
+  rows 1 to 13 1.3866 to 1.3872 ns, row 15 1.3862 ns. Row 15 is then within 2.5 ps (0.2 %)
+  of the slowest row, well inside the model's 10 %, and stays the bench's row.
 - Fix: the access sequence keeps its first eight cycles (the end-of-cycle probes and the
   datasheet's curve read them) and adds a read of 0xFFFF, a read of 0x0000 over it in row 15,
   a read of 0x0000 over 0x0000 (where Q pulses, R-14), a read of 0xFFFF and again 0x0000 over
@@ -627,10 +629,13 @@ thread, `-j 1 --out build/sim/NAME`.
 | rowpath, fs -40 C: t_clk_rwl_ns (row 15 at 1, then at 0) | 0.4450 | 0.4470 |
 | access, fs: analysis time a run | 124, 114 s (8 cycles) | 226, 193 s (15 cycles) |
 
-The access runs held 2.52 GB each ('Maximum ngspice program size'). colread ran on the
-schematic column with the lumped wires of its deck, so its sum with rowpath (0.960 ns) is not
-comparable with the schematic core, which has no wires; model_access is judged on the drawn
-core.
+The access runs held 2.52 GB each ('Maximum ngspice program size'). The colread and rowpath
+figures come from the decks alone (`tools/model_bench.py --only DECK`, on the model header and
+cells of the fs access run, with its ngspice start-up file); the 'before' cases are the deck
+of e3282dd (colread) and the deck with row 15 written with 0xFFFF (rowpath). colread ran on
+the schematic column with the lumped wires of its deck, so its sum with rowpath (0.960 ns) is
+not comparable with the schematic core, which has no wires; model_access is judged on the
+drawn core.
 
 ### Q's first change after the clock (R-14)
 The output latch opens with SAE while SO still shows the precharged RBL, so on a read of a 0
@@ -657,8 +662,9 @@ trip comes first, and the model bench prints `model_t_q_first_ns` beside the tra
 ### Model block runs on the new hierarchy
 - rowpath simulates the controller's timing half and the whole core (the schematic now, the
   extraction once the core is drawn) in place of the decoder with lumped row loads: one write
-  of 0x0000 to row 15, its read, one write of 0xFFFF. At fs -40 C it took 94 s (58 s of
-  analysis) and 3.17 GB.
+  of 0x0000 to row 15, its read, one write of 0xFFFF. At fs -40 C on the schematic core the
+  deck alone took 94 s (58 s of analysis) and 3.17 GB; on the drawn core, 173 s and 2.64 GB
+  at tt.
 - leak_periph stays on the schematic blocks (two column peripheries, the decoder, the
   detector, the 16 dummy cells). The extraction adds only capacitance, which moves no standby
   current, and the flat core has one VDD for its periphery and for the WBL precharge that
@@ -671,9 +677,11 @@ trip comes first, and the model bench prints `model_t_q_first_ns` beside the tra
   extraction, so read_access would no longer see it.
 - Fix: circuit_sae_clock patches cells/ctrl_time.spice, which every macro-level bench still
   simulates as a schematic: SAE's buffer takes CLK instead of the read clock gate. Checked on
-  a patched copy with `signoff sim signoff/makeram.toml access --corner ss --schematic`: both
-  runs fail (tools/access.py: read cycle 9, q1 never settles at 1, because the write before it
-  set every Q to 1), so read_access is not measured and fails. The model's rowpath run on the
+  a patched copy with `signoff sim signoff/makeram.toml access --corner ss`, on the schematic
+  core and again on the drawn core: both runs fail each time (tools/access.py: read cycle 9,
+  q1 never settles at 1, because the write before it set every Q to 1), so read_access is not
+  measured and fails. `signoff run signoff/makeram.toml --only faults` was started and
+  stopped, as it first runs the clean specification whole. The model's rowpath run on the
   same copy completes with t_clk_sae_ns 0.172 against 0.423 ns (ss -40 C, sch). The bitcell
   fault circuit_fb_gate still reaches hold_snm_mean_ss_85C through the snm bench.
 
@@ -695,6 +703,42 @@ probe through the makeram subcircuit (v(xdut.xcore.xcol15.so)) is never renamed.
 benches/dut.spice places the controller and the core as cells/makeram.spice does, the core's
 instance on one line, and the decks probe v(xcore.xcol15.so) and v(sae).
 tests/test_bench_copies.py holds both instances to cells/makeram.spice.
+
+### On the drawn core
+With `core` a drawn leaf in signoff/makeram.toml (`parasitics = "c"`), every macro-level bench
+runs the flat extraction of the core at 8e81bda (3,723 MOSFETs, 18,597 capacitors, 2.51 pF).
+The column's own entry stays for the benches that place a column alone (rbl, and the model's
+colread, wpulse_column and drawn cell). The core's LVS needs the decoder's schematic, so the
+decoder is listed as a cell too. Each figure below is from one `signoff sim
+signoff/makeram.toml BENCH --corner C -j 1` run (ext), run two at a time on the 8-core
+machine; time is ngspice's 'Total elapsed time' and memory its 'Maximum ngspice program size'.
+
+| bench, condition (ext) | figures | time | memory |
+|---|---|---|---|
+| access, tt 1.8 V -40 C | t_access_ns 1.0523, t_q_first_ns 0.6669; WWL-FB 0.452, FB-WDEN 0.882, WDEN-WPRE_B 0.375, SAE-RWL 0.219, RWL-PRE_B 0.833 ns; latch margin 1.471 ns | 407 s | 2.80 GB |
+| access, tt 1.8 V 85 C | 1.0840, 0.6463; 0.364, 0.839, 0.339, 0.209, 0.777 ns; 1.449 ns | 384 s | 2.80 GB |
+| access, ff 1.95 V -40 C | 0.7655, 0.4836; 0.326, 0.603, 0.261, 0.158, 0.586 ns; 1.067 ns | 508 s | 2.80 GB |
+| access, ff 1.95 V 85 C | 0.8219, 0.4986; 0.278, 0.629, 0.249, 0.157, 0.569 ns; 1.091 ns | 398 s | 2.80 GB |
+| macro, tt | bits_ok 512, p_macro_uw 312.8; 0.400, 0.868, 0.345, 0.214, 0.818 ns | 1112 s | 2.80 GB |
+| standby, tt | i_standby_ua 0.0338 (ones; zeros 0.0079) | 831 s | 2.80 GB |
+| retention, tt, VDDA 1.0 V | bits_ok 256 | 846 s | 2.80 GB |
+| pins, tt | bits_ok 512; the latches close 46.7 ps after CLK, 253 ps before D moves | 1053 s | 2.69 GB |
+| access_rows, fs 1.6 V -40 C | rows 1.3862 (row 15) to 1.3887 ns (rows 0, 14); t_q_first_ns 0.846 | 1372 s | 2.80 GB |
+| model, tt | model_t_access_ns 1.043 against ref_t_access_ns 1.068 (access_error_pct 2.33); model_t_q_first_ns 0.636 against 0.655; wpulse_error_pct 0.21 | 12.2 min in all; rowpath 173 s, access reference 416 s | 2.64 GB (rowpath), 2.80 GB (reference) |
+
+The end-of-cycle gaps came back with the drawn row wires: WWL15 low to FB15 high is 364 to
+452 ps at tt and 278 to 326 ps at ff, against 44 to 81 ps on the wire-less schematic. The rwl bench (benches/rwl.sp: the core
+alone, its strobes through the controller's kit buffers, RWLEN to RWL15 with all 16 stacks of
+row 15 on) gave 0.188 ns at tt, 0.318 ns at ss and 0.140 ns at ff against the 0.6 ns share of
+the access budget (`signoff sim` of a scratch copy of signoff/core.toml with the bench and its
+row added, ext, 97 s and 2.38 GB each). Capacitance-only extraction makes each word line one
+node, so the figure has no wire resistance along the row.
+
+The model bench took 12.2 minutes at tt against its 5 minutes (rowpath on the core 173 s, the
+access reference on the 15-cycle sequence 416 s, the rest 130 s); `signoff/pending`
+(budget:model-time) has the figures. A macro-level run now takes 6.4 to 18.5 minutes at one
+thread, within the 20 minutes of the architecture, and every one holds 2.7 to 2.8 GB, as
+DR-11 estimated.
 
 ## Figures of the first cut
 
@@ -920,6 +964,25 @@ capacitance; bit 15 stayed as extracted. Every end-of-cycle gap stayed above 50 
 On the drawn core the crossing has a tool of its own, tools/wire_corner.py: it takes a finished
 `signoff sim signoff/makeram.toml access --corner ff` run on the extracted core, multiplies
 every capacitor of the core's subcircuit by a factor (1.3 for high wire capacitance), reruns
-the deck in a folder of its own and prints the end-of-cycle gaps and the access figures. It
-runs once at the crossing, outside CI, and gates nothing.
+the deck in a folder of its own with the run's ngspice start-up file and prints the
+end-of-cycle gaps and the access figures. It runs once at the crossing, outside CI, and gates
+nothing. The crossing on the core at 8e81bda (ext, 18,597 capacitors, 2.470 pF scaled to
+3.211 pF), from the two runs of `signoff sim signoff/makeram.toml access --corner ff -j 1 --out
+build/sim/ext_access_ff` and `python3 tools/wire_corner.py
+build/sim/ext_access_ff/spec/access/ff_temp_T 1.3 build/sim/wire_ffT` (8.3 and 7.2 min,
+2.80 GB each), ns:
+
+| gap | ff -40 C | ff -40 C, x 1.3 | ff 85 C | ff 85 C, x 1.3 |
+|---|---|---|---|---|
+| WWL low to FB high | 0.326 | 0.413 | 0.278 | 0.345 |
+| FB high to WDEN low | 0.603 | 0.669 | 0.629 | 0.675 |
+| WDEN low to WPRE_B low | 0.261 | 0.269 | 0.249 | 0.255 |
+| SAE low to RWL low | 0.158 | 0.174 | 0.157 | 0.174 |
+| RWL low to PRE_B low | 0.586 | 0.616 | 0.569 | 0.608 |
+| latch_margin_ns | 1.067 | 1.148 | 1.091 | 1.187 |
+| t_access_ns | 0.765 | 0.841 | 0.822 | 0.896 |
+| t_q_first_ns | 0.484 | 0.511 | 0.499 | 0.530 |
+
+Every gap grows with the wires, and the smallest is 157 ps, SAE low to RWL low at ff 85 C
+with the extraction as drawn, over the 50 ps budget.
 
