@@ -278,8 +278,8 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        fail); tests/test_model.py (16 pulses, none when RBL trips first); access bench at tt,
        ss, ff and fs (``signoff sim --schematic``).
      - t_q_first_ns on the schematic core, -40 / 85 C: tt 0.527 / 0.513, ss 0.879 / 0.808, ff
-       0.370 / 0.398, fs 0.660 / 0.653 ns. On the drawn core (ext): tt 0.667 / 0.646 ns, ff
-       0.484 / 0.499 ns, and 0.846 ns at fs -40 C (access_rows). The model at tt gives 0.636 ns against 0.655 ns on the transistors.
+       0.370 / 0.398, fs 0.660 / 0.653 ns. On the drawn core (ext): tt 0.667 / 0.646 ns, ss
+       1.140 / 1.021 ns, ff 0.484 / 0.499 ns, and 0.846 ns at fs -40 C (access_rows). The model at tt gives 0.636 ns against 0.655 ns on the transistors.
    * - R-17
      - The access bench and the model's read delays missed the slowest read: every Q falling
        at once (0x0000 over 0xFFFF), which depends on the row.
@@ -294,7 +294,7 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        rows is row 15. Access at fs -40 / 85 C 0.901 / 0.954 ns before, 0.911 / 0.961 after;
        ss 1.141 / 1.149 ns (sch). t_rwl_q0 0.489 to 0.513 ns, t_clk_rwl 0.445 to 0.447 ns.
        On the drawn core (ext, fs -40 C) the rows span 2.5 ps (row 15 1.386 ns, rows 0 and 14
-       1.389 ns); access at tt 1.052 / 1.084 ns; model_access at tt 2.33 % (model 1.043 ns, reference 1.068 ns).
+       1.389 ns); access at tt 1.052 / 1.084 ns, at ss 1.762 / 1.721 ns; model_access at tt 2.33 % (model 1.043 ns, reference 1.068 ns).
    * - DR-12
      - circuit_rwl_pullup patched cells/rowdrv.spice, which the drawn core replaces with its
        extraction, so read_access would no longer catch it.

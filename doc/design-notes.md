@@ -717,6 +717,8 @@ machine; time is ngspice's 'Total elapsed time' and memory its 'Maximum ngspice 
 |---|---|---|---|
 | access, tt 1.8 V -40 C | t_access_ns 1.0523, t_q_first_ns 0.6669; WWL-FB 0.452, FB-WDEN 0.882, WDEN-WPRE_B 0.375, SAE-RWL 0.219, RWL-PRE_B 0.833 ns; latch margin 1.471 ns | 407 s | 2.80 GB |
 | access, tt 1.8 V 85 C | 1.0840, 0.6463; 0.364, 0.839, 0.339, 0.209, 0.777 ns; 1.449 ns | 384 s | 2.80 GB |
+| access, ss 1.6 V -40 C | 1.7620, 1.1400; 0.749, 1.570, 0.689, 0.347, 1.469 ns; 2.471 ns | 405 s | 2.80 GB |
+| access, ss 1.6 V 85 C | 1.7212, 1.0208; 0.536, 1.347, 0.558, 0.311, 1.228 ns; 2.199 ns | 407 s | 2.80 GB |
 | access, ff 1.95 V -40 C | 0.7655, 0.4836; 0.326, 0.603, 0.261, 0.158, 0.586 ns; 1.067 ns | 508 s | 2.80 GB |
 | access, ff 1.95 V 85 C | 0.8219, 0.4986; 0.278, 0.629, 0.249, 0.157, 0.569 ns; 1.091 ns | 398 s | 2.80 GB |
 | macro, tt | bits_ok 512, p_macro_uw 312.8; 0.400, 0.868, 0.345, 0.214, 0.818 ns | 1112 s | 2.80 GB |
