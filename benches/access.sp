@@ -14,7 +14,7 @@ VVDDI vddi 0 {vdd}
 * save what the probes read
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(sae) v(pre_b) v(wden) v(wpre_b) v(xcore.xcol15.so)
-+ v(xcore.rwl0) v(xcore.wwl15) v(xcore.fb15)
++ v(xcore.rwl1) v(xcore.wwl15) v(xcore.fb15)
 + v(xcore.rwl15) v(xcore.rbl15)
 .tran 50p {t_end}
 
@@ -25,12 +25,12 @@ set xtrtol=7
 run
 let half = vdd_v/2
 
-* measure the end of the third read (word 0, falling edge 75 ns): SAE low before RWL, and
-* bit 15's sense output still until the latch has closed
-meas tran tr_sae when v(sae)=$&half fall=1 from=74n to=84n
-meas tran tr_rwl when v(xcore.rwl0)=$&half fall=1 from=74n to=84n
-meas tran tr_pre when v(pre_b)=$&half fall=1 from=74n to=84n
-meas tran tr_so when v(xcore.xcol15.so)=$&half fall=1 from=74n to=84n
+* measure the end of the second read of word 15 (falling edge 85 ns): SAE low before RWL,
+* and bit 15's sense output still until the latch has closed
+meas tran tr_sae when v(sae)=$&half fall=1 from=84n to=94n
+meas tran tr_rwl when v(xcore.rwl15)=$&half fall=1 from=84n to=94n
+meas tran tr_pre when v(pre_b)=$&half fall=1 from=84n to=94n
+meas tran tr_so when v(xcore.xcol15.so)=$&half fall=1 from=84n to=94n
 let latch_margin_ns = (tr_so - tr_sae)*1e9
 let gap_sae_rwl_ns = (tr_rwl - tr_sae)*1e9
 let gap_rwl_pre_ns = (tr_pre - tr_rwl)*1e9
@@ -52,7 +52,7 @@ set wr_vecnames
 wrdata q.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * write bit 15's read path for tools/plots.py
-wrdata read15.dat v(clk) v(xcore.rwl0) v(xcore.rwl15) v(xcore.rbl15) v(xcore.xcol15.so) v(sae) v(q15)
+wrdata read15.dat v(clk) v(xcore.rwl1) v(xcore.rwl15) v(xcore.rbl15) v(xcore.xcol15.so) v(sae) v(q15)
 rusage all
 quit
 .endc

@@ -284,17 +284,23 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - The access bench and the model's read delays missed the slowest read: every Q falling
        at once (0x0000 over 0xFFFF), which depends on the row.
      - medium
-     - The access sequence adds 0x0000 over 0xFFFF in row 15, the slowest row of access_rows
-       (every row so); tools/access.py times every read that changes a bit. The model's
-       colread and rowpath runs read with all 16 stacks of row 15 on, and the model's access
-       sequence is the bench's.
+     - The access sequence reads 0x0000 over 0xFFFF in row 15, the slowest row of access_rows
+       (every row so), and in row 0, which is slower at tt on the drawn core; it keeps only
+       these reads, the read of 0x0000 over 0x0000 and a read with every Q rising (10 cycles).
+       tools/access.py times every read that changes a bit. The model's colread and rowpath
+       runs read with all 16 stacks of row 15 on, and the model's access sequence is the
+       bench's.
      - access_rows at fs 1.6 V -40 C; access at fs and ss; colread and rowpath at fs -40 C
-       (``signoff sim --schematic`` and the decks alone).
+       (``signoff sim --schematic`` and the decks alone); on the drawn core, access at ss and
+       the model at tt with the 10-cycle sequence.
      - Rows 0 to 14 0.904 to 0.906 ns, row 15 0.913 ns (sch, fs -40 C): the bound over the
        rows is row 15. Access at fs -40 / 85 C 0.901 / 0.954 ns before, 0.911 / 0.961 after;
        ss 1.141 / 1.149 ns (sch). t_rwl_q0 0.489 to 0.513 ns, t_clk_rwl 0.445 to 0.447 ns.
        On the drawn core (ext, fs -40 C) the rows span 2.5 ps (row 15 1.386 ns, rows 0 and 14
        1.389 ns); access at tt 1.052 / 1.084 ns, at ss 1.762 / 1.721 ns; model_access at tt 2.33 % (model 1.043 ns, reference 1.068 ns).
+       With the 10-cycle sequence (ext): access at ss 1.763 / 1.723 ns (row 0; row 15 1.762 /
+       1.721 ns); at tt row 0 reads 25 ps after row 15, so the reference is 1.087 ns and
+       model_access 4.05 %.
    * - DR-12
      - circuit_rwl_pullup patched cells/rowdrv.spice, which the drawn core replaces with its
        extraction, so read_access would no longer catch it.

@@ -230,25 +230,21 @@ module makeram_model_tb;
     RST_N = 1;
     idle();
 
-    // access sequence, as the access bench's: both edges of every Q, then every Q falling at
-    // once, a read of 0x0000 over 0x0000 and every Q rising at once
-    write(4'd0, 16'h5555);
-    write(4'd15, 16'hAAAA);
-    timing = 1;
-    read(4'd0);
-    read(4'd15);
-    read(4'd0);
-    write(4'd15, 16'h0000);
+    // access sequence, as the access bench's: every Q falling at once in row 15, a read of
+    // 0x0000 over 0x0000, every Q rising at once, every Q falling at once in row 0
     write(4'd1, 16'hFFFF);
+    write(4'd15, 16'h0000);
+    write(4'd0, 16'h0000);
+    timing = 1;
     read(4'd1);
     read(4'd15);
     read(4'd15);
     read(4'd1);
-    read(4'd15);
+    read(4'd0);
     idle();
     timing = 0;
     if (read_errors != 0) $fatal(1, "the access sequence read wrong data");
-    if (timed_bits != 88) $fatal(1, "the access sequence timed %0d bit edges, not 88", timed_bits);
+    if (timed_bits != 48) $fatal(1, "the access sequence timed %0d bit edges, not 48", timed_bits);
 
     // shortest write pulse, both values, on the core alone
     shortest_write(1'b0, wpulse0);

@@ -44,12 +44,14 @@ def test_first_change_counts_a_pulse_that_returns():
     assert worst["fall"] == pytest.approx(1.27, abs=0.005)
 
 
-def test_worst_of_each_row():
-    rows = access.row_times(read(CASES / "access_fall_worst.dat"), "access", 1.8)
-    assert set(rows) == {0, 1, 15}
-    assert rows[15] == pytest.approx(2.32, abs=0.005)
-    assert rows[0] == pytest.approx(2.02, abs=0.005)
-    assert rows[1] == pytest.approx(1.57, abs=0.005)
+@pytest.mark.parametrize("case, expected", [("access_fall_worst.dat", {1: 2.02, 15: 2.32, 0: 1.27}),
+                                            ("access_rise_worst.dat", {1: 2.62, 15: 1.27, 0: 1.92})])
+def test_worst_of_each_row(case, expected):
+    # Row 15's fall is the slower in one file and row 0's in the other: each row keeps its own.
+    rows = access.row_times(read(CASES / case), "access", 1.8)
+    assert set(rows) == set(expected)
+    for row, late in expected.items():
+        assert rows[row] == pytest.approx(late, abs=0.005), row
 
 
 def test_first_change_without_any_move_fails(tmp_path):
@@ -79,7 +81,9 @@ def test_command_prints_the_worst(tmp_path):
                            str(CASES / "access_rise_worst.dat"), "1.8"], capture_output=True, text=True, check=True)
     figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     assert float(figures["t_access_ns"]) == pytest.approx(2.62, abs=0.005)
-    assert float(figures["t_access_row0_ns"]) == pytest.approx(2.62, abs=0.005)
+    assert float(figures["t_access_row1_ns"]) == pytest.approx(2.62, abs=0.005)
+    assert float(figures["t_access_row0_ns"]) == pytest.approx(1.92, abs=0.005)
+    assert float(figures["t_access_row15_ns"]) == pytest.approx(1.27, abs=0.005)
     assert float(figures["t_q_first_ns"]) == pytest.approx(1.12, abs=0.005)
 
 

@@ -19,6 +19,28 @@ def test_macro_sequence():
     assert len(pattern.reads(cycles)) == 32
 
 
+def test_access_sequence():
+    # 0x0000 over 0xFFFF in both slow rows, 0x0000 over 0x0000 (the pulse), every Q rising
+    cycles = pattern.access()
+    assert len(cycles) == 10
+    read_words = [(cycles[index].addr, word) for index, _, word in pattern.reads(cycles)]
+    assert read_words == [(1, 0xFFFF), (15, 0x0000), (15, 0x0000), (1, 0xFFFF), (0, 0x0000)]
+    assert pattern.SLOW_ROWS == (15, 0)
+
+
+def test_access_probes_see_word_15():
+    # benches/access.sp probes the end of the write of word 15 (falling edge 45 ns) and of the
+    # second read of word 15 (85 ns) at fixed times
+    cycles = pattern.access()
+    times = pattern.starts(cycles)[0]
+    at = {round((edge + pattern.PERIOD / 2) * 1e9, 3): (cycle.kind, cycle.addr) for cycle, edge in zip(cycles, times)}
+    assert at[45.0] == ("write", 15)
+    assert at[75.0] == at[85.0] == ("read", 15)
+    deck = (ROOT / "benches" / "access.sp").read_text()
+    assert "v(xcore.wwl15)=$&half fall=1 from=44n" in deck
+    assert "v(xcore.rwl15)=$&half fall=1 from=84n" in deck
+
+
 def test_read_data_is_the_complement():
     cycles = pattern.macro()
     steps, _ = pattern.levels(cycles)

@@ -38,22 +38,20 @@ def macro():
     return cycles + [Cycle("read", w) for w in range(WORDS)]
 
 
-# The row whose read of 0x0000 over 0xFFFF was the slowest of the access_rows sequence
-SLOW_ROW = 15
+# Rows whose read of 0x0000 over 0xFFFF is the slowest on the drawn core: row 15 at ss, row 0
+# at tt. benches/access.sp probes row 15's word lines at the end of its write (45 ns) and of
+# its second read (85 ns).
+SLOW_ROWS = (15, 0)
 
 
 def access():
-    """0x5555 and 0xAAAA in two words, read in turn, so that every Q rises and falls; then
-    the slowest reads: 0x0000 over a held 0xFFFF (all 16 Q falling at once) in the far row and
-    in SLOW_ROW, and a read of 0x0000 over a held 0x0000, where each Q pulses high."""
-    cycles = _reset() + [Cycle("write", 0, 0x5555), Cycle("write", 15, 0xAAAA),
-                         Cycle("read", 0), Cycle("read", 15), Cycle("read", 0)]
-    cycles += [Cycle("write", 15, 0x0000), Cycle("write", 1, 0xFFFF)]
-    if SLOW_ROW != 15:
-        cycles += [Cycle("write", SLOW_ROW, 0x0000)]
-    cycles += [Cycle("read", 1), Cycle("read", 15), Cycle("read", SLOW_ROW), Cycle("read", 1),
-               Cycle("read", SLOW_ROW)]
-    return cycles + [Cycle("idle")]
+    """Only the reads that bound the figures: 0x0000 over a held 0xFFFF in each of SLOW_ROWS
+    (all 16 Q falling at once, the slowest read), 0x0000 over a held 0x0000 (each Q pulses
+    high, Q's first change) and 0xFFFF over 0x0000 (all 16 Q rising at once)."""
+    far, near = SLOW_ROWS
+    return _reset() + [Cycle("write", 1, 0xFFFF), Cycle("write", far, 0x0000), Cycle("write", near, 0x0000),
+                       Cycle("read", 1), Cycle("read", far), Cycle("read", far), Cycle("read", 1),
+                       Cycle("read", near)]
 
 
 def access_rows():

@@ -145,21 +145,22 @@ def access(config, reuse):
     vdd = PLOTS["access"][5]
     worst = access_probe.access_times(read(folder / "q.dat"), "access", vdd)
 
-    # time bit 15 on the reads of word 15 (a one) and word 0 (a zero) after it
+    # time bit 15 on the reads of word 15 (a zero over a one, then over a zero) and word 1 (a one)
+    reads = ((70.0, "0 over 1"), (80.0, "0 over 0"), (90.0, "1 over 0"))
     marks = []
-    for edge in (60.0, 70.0):
+    for edge, label in reads:
         start = next(when for when, way in crossings(t, clk, vdd / 2) if way > 0 and edge - 2.5 < when < edge + 2.5)
-        ends = [when for when, _ in crossings(t, q, vdd / 2) if start < when < edge + 9.9]
-        if not ends:
-            raise PlotError(f"access: Q15 does not change after the edge at {edge} ns")
-        marks.append((start, ends[-1]))
+        moves = [when for when, _ in crossings(t, q, vdd / 2) if start < when < edge + 9.9]
+        if not moves:
+            raise PlotError(f"access: Q15 does not move after the edge at {edge} ns")
+        marks.append((start, moves[0], moves[-1], label))
 
     # draw bit 15's read path, one group of signals a panel
-    window = (t > 57) & (t < 81)
+    window = (t > 67) & (t < 101)
     figure, rows = plt.subplots(4, 1, figsize=SIZE, sharex=True)
     traces = [
         [("clk", "CLK", "black"), ("sae", "SAE", "tab:purple")],
-        [("xcore.rwl15", "RWL15", "tab:blue"), ("xcore.rwl0", "RWL0", "tab:cyan")],
+        [("xcore.rwl15", "RWL15", "tab:blue"), ("xcore.rwl1", "RWL1", "tab:cyan")],
         [("xcore.rbl15", "RBL, bit 15", "tab:red"), ("xcore.xcol15.so", "SO, bit 15", "tab:orange")],
         [("q15", "Q15", "tab:green")],
     ]
@@ -170,13 +171,18 @@ def access(config, reuse):
         axes.set_yticks([0, vdd], ["0", f"{vdd:.1f}"])
         axes.legend(loc="center right", fontsize=7, ncol=1, framealpha=0.8)
         axes.grid(alpha=0.3)
-    for (start, end), value in zip(marks, ("1", "0")):
+    for start, first, last, label in marks:
         for axes in rows:
-            axes.axvspan(start, end, color="grey", alpha=0.15, lw=0)
-        rows[3].annotate(f"read {value}: {end - start:.2f} ns", (start + 0.1, 0.5 * vdd), fontsize=8)
+            axes.axvspan(start, last, color="grey", alpha=0.15, lw=0)
+        if first == last:
+            text = f"{label}: {last - start:.2f} ns"
+        else:
+            text = f"{label}: {first - start:.2f} to {last - start:.2f} ns"
+        rows[3].annotate(text, (start + 0.1, 0.5 * vdd), fontsize=8)
     rows[3].set_xlabel("time (ns)")
     rows[1].set_ylabel("V")
-    rows[0].set_title(f"Read of a one (word 15) and a zero (word 0) at bit 15; worst access {max(worst.values()):.2f} ns\n"
+    rows[0].set_title(f"Reads at bit 15: word 15 (0x0000 over 0xFFFF, then over 0x0000), word 1 (0xFFFF); "
+                      f"worst access {max(worst.values()):.2f} ns\n"
                       f"access bench, ss, 1.6 V, -40 C, macro with the extracted core (capacitance)",
                       fontsize=9)
     figure.tight_layout(h_pad=0.2)

@@ -74,11 +74,11 @@ def table(sequence, events, glitches=()):
 
 def access_cases():
     names = ["time", "v(clk)"] + [f"v(q{bit})" for bit in range(pattern.BITS)]
-    # Reads of the access sequence: 0 (0x5555), 15 (0xAAAA), 0 (0x5555), 1 (0xFFFF), 15
-    # (0x0000), 15 (0x0000 again), 1 (0xFFFF), 15 (0x0000). Crossings sit at the delay plus
+    # Reads of the access sequence: 1 (0xFFFF), 15 (0x0000, every Q falls), 15 (0x0000 again),
+    # 1 (0xFFFF, every Q rises), 0 (0x0000, every Q falls). Crossings sit at the delay plus
     # half the ramp (20 ps).
     def first(number, bit, new):
-        if number == 2 and bit == 4 and new:
+        if number == 3 and bit == 4 and new:
             return 2.0e-9        # the worst rise: 2.02 ns
         if number == 1 and bit == 6 and not new:
             return 2.3e-9        # the worst fall: 2.32 ns
@@ -87,30 +87,31 @@ def access_cases():
     write("access_fall_worst.dat", "access probe: worst rise 2.02 ns (q4), worst fall 2.32 ns (q6)", names, columns)
 
     def second(number, bit, new):
-        if number == 2 and bit == 4 and new:
+        if number == 3 and bit == 4 and new:
             return 2.6e-9        # the worst rise: 2.62 ns
-        if number == 1 and bit == 6 and not new:
-            return 1.9e-9        # the worst fall: 1.92 ns
+        if number == 4 and bit == 6 and not new:
+            return 1.9e-9        # the worst fall: 1.92 ns, in row 0
         return (1.4e-9 if new else 1.1e-9) + 0.01e-9 * bit
     t, columns = table("access", outputs("access", second))
-    write("access_rise_worst.dat", "access probe: worst rise 2.62 ns (q4), worst fall 1.92 ns (q6)", names, columns)
+    write("access_rise_worst.dat", "access probe: worst rise 2.62 ns (q4), worst fall 1.92 ns (q6, row 0)", names,
+          columns)
 
-    # A glitch: q9 rises at 1.2 ns into the second read (0xAAAA has bit 9 set), drops back
-    # from 1.6 to 2.8 ns, and is high again after: its last crossing is 2.82 ns.
-    edge = pattern.reads(pattern.access())[1][1]
+    # A glitch: q9 rises 1.49 ns into read 3 (every Q rising), drops back from 1.6 to 2.8 ns,
+    # and is high again after: its last crossing is 2.82 ns.
+    reads = pattern.reads(pattern.access())
+    edge = reads[3][1]
     t, columns = table("access", outputs("access", second), glitches=[(9, edge + 1.6e-9, edge + 2.8e-9, 0)])
     write("access_glitch.dat", "access probe: q9 glitches low until 2.8 ns: worst rise 2.82 ns", names, columns)
 
-    # q2 never rises in the last read: the probe must refuse the table.
+    # q2 never rises in read 3: the probe must refuse the table.
     def stuck(number, bit, new):
-        return 50e-9 if (number == 2 and bit == 2) else 1.2e-9
+        return 50e-9 if (number == 3 and bit == 2) else 1.2e-9
     t, columns = table("access", outputs("access", stuck))
-    write("access_stuck.dat", "access probe: q2 never settles in the last read: an error", names, columns)
+    write("access_stuck.dat", "access probe: q2 never settles in read 3: an error", names, columns)
 
     # Q's first change: q3 pulses high from 0.70 to 1.0 ns into the read of 0x0000 over 0x0000
-    # (read 5), and q6 falls early, 0.90 ns into read 1; in the second file the two times are
+    # (read 2), and q6 falls early, 0.90 ns into read 1; in the second file the two times are
     # swapped. Every other Q moves at 1.1 ns or later, so the first change is 0.72 ns in both.
-    reads = pattern.reads(pattern.access())
     def early(fall_at):
         def delays(number, bit, new):
             if number == 1 and bit == 6:
@@ -119,10 +120,10 @@ def access_cases():
         return delays
     for name, fall_at, pulse_at in (("access_first_pulse.dat", 0.9e-9, 0.7e-9),
                                     ("access_first_fall.dat", 0.7e-9, 0.9e-9)):
-        edge = reads[5][1]
+        edge = reads[2][1]
         t, columns = table("access", outputs("access", early(fall_at)),
                            glitches=[(3, edge + pulse_at, edge + 1.0e-9, 1)])
-        write(name, f"access probe: q3 pulses at {pulse_at * 1e9:.2f} ns in read 5, q6 falls at "
+        write(name, f"access probe: q3 pulses at {pulse_at * 1e9:.2f} ns in read 2, q6 falls at "
                     f"{fall_at * 1e9:.2f} ns in read 1: first change 0.72 ns", names, columns)
 
 

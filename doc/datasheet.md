@@ -210,8 +210,9 @@ largest square of each lobe (snm bench, sch).
 
 ![Read access at ss, 1.6 V, -40 C](access.png)
 
-A read of a one and a read of a zero at bit 15, from CLK through SAE and RWL to RBL, SO and Q
-(access bench at ss, 1.6 V, -40 C, ext).
+Three reads at bit 15, from CLK through SAE and RWL to RBL, SO and Q: a 0 over a 1 and a 0 over a
+0 in word 15, where Q pulses before it is valid, then a 1 in word 1 (access bench at ss, 1.6 V,
+-40 C, ext).
 
 ![Write of a one at fs, 1.6 V, -40 C](write1_fs.png)
 

@@ -606,8 +606,8 @@ thread, `-j 1 --out build/sim/NAME`.
   0.9063 ns and row 15 0.9125 ns, so row 15 is the slowest by 6.2 ps and the rows span
   8.1 ps. Every row in the access bench itself would take about 13 minutes a run against
   3.7 now, about 1.1 h more CPU over CI's two access runs and five model references, against
-  the 3.5 h budget, so the access bench reads row 15 (`pattern.SLOW_ROW`). On the drawn core
-  (ext, fs 1.6 V -40 C, 22.9 min, 2.80 GB) the rows span 2.5 ps: rows 0 and 14 1.3887 ns,
+  the 3.5 h budget, so the access bench reads row 15 (now `pattern.SLOW_ROWS`, with row 0).
+  On the drawn core (ext, fs 1.6 V -40 C, 22.9 min, 2.80 GB) the rows span 2.5 ps: rows 0 and 14 1.3887 ns,
   rows 1 to 13 1.3866 to 1.3872 ns, row 15 1.3862 ns. Row 15 is then within 2.5 ps (0.2 %)
   of the slowest row, well inside the model's 10 %, and stays the bench's row.
 - Fix: the access sequence keeps its first eight cycles (the end-of-cycle probes and the
@@ -742,6 +742,69 @@ access reference on the 15-cycle sequence 416 s, the rest 130 s); `signoff/pendi
 thread, within the 20 minutes of the architecture, and every one holds 2.7 to 2.8 GB, as
 DR-11 estimated.
 
+### The access sequence cut to its slowest reads
+- Seen: on the drawn core a macro-level run costs about 27 s of CPU a simulated cycle, and the
+  15-cycle access sequence took about 405 s a run. CI simulates it seven times (the access
+  bench at two temperatures, the model's access reference at five corners), against CI's
+  3.5 h of CPU.
+- A re-run of the 15-cycle sequence at tt (the model's access reference deck with the old
+  stimulus, ext, 409 s) showed that its slowest read at tt was not row 15's 0x0000 over
+  0xFFFF (1.0620 ns) but the checkerboard read of row 0, 0x5555 over 0xAAAA (1.0679 ns). A
+  sequence with row 15 alone, tried first (9 cycles), gave 1.0619 ns there, 6 ps short.
+- Fix: `pattern.access()` keeps only the reads that set the figures, in 10 cycles. Each of
+  `pattern.SLOW_ROWS` (rows 15 and 0) is read as 0x0000 over a held 0xFFFF. The checkerboard
+  reads are dropped, because a read of all 16 Q falling is slower than one of 8 in the same row
+  (row 15 at tt: 1.0620 against 1.0550 ns). Every Q still rises and falls in a timed read. The
+  model's testbench runs the same sequence and times 48 bit edges (88 before).
+
+| edge (ns) | cycle | sets |
+|---|---|---|
+| 10, 20 | reset | |
+| 30 | write word 1 = 0xFFFF | |
+| 40 | write word 15 = 0x0000 | end-of-write gaps (falling edge 45 ns) |
+| 50 | write word 0 = 0x0000 | |
+| 60 | read word 1 | Q = 0xFFFF |
+| 70 | read word 15 | every Q falls (t_access) |
+| 80 | read word 15 | every Q pulses (t_q_first), end-of-read gaps (falling edge 85 ns) |
+| 90 | read word 1 | every Q rises |
+| 100 | read word 0 | every Q falls (t_access) |
+
+The runs are `signoff sim signoff/makeram.toml access --corner ss -j 1` and `signoff sim
+signoff/makeram.toml model --corner tt -j 1` (ext). Times are ngspice's 'Total elapsed time',
+on the shared 8-core machine. The deck of the access run also saved v(xcore.rwl0), which the
+committed deck does not; a saved vector does not change the solution.
+
+| figure (ext) | 15 cycles | 10 cycles |
+|---|---|---|
+| access, ss 1.6 V -40 C: t_access_ns, t_q_first_ns | 1.7620, 1.1400 | 1.7628 (row 0; row 15 1.7619), 1.1402 |
+| access, ss 1.6 V 85 C: t_access_ns, t_q_first_ns | 1.7212, 1.0208 | 1.7233 (row 0; row 15 1.7211), 1.0208 |
+| access, ss -40 C: WWL-FB, FB-WDEN, WDEN-WPRE_B, SAE-RWL, RWL-PRE_B; latch margin | 0.749, 1.570, 0.689, 0.347, 1.469; 2.471 ns | 0.738, 1.571, 0.691, 0.350, 1.463; 2.467 ns |
+| access, ss 85 C: the same gaps | 0.536, 1.347, 0.558, 0.311, 1.228; 2.199 ns | 0.522, 1.350, 0.560, 0.315, 1.221; 2.194 ns |
+| access, ss: time a run | 405, 407 s | 309, 279 s |
+| model, tt: ref_t_access_ns, access_error_pct | 1.068, 2.33 | 1.087, 4.05 |
+| model, tt: ref_t_q_first_ns against model_t_q_first_ns | 0.655, 0.636 | 0.655, 0.636 |
+| model, tt: time | 12.2 min, access reference 416 s | 10.5 min, access reference 292 s, rowpath 190 s |
+
+Every figure is the same to 1 ps or explained below.
+
+- WWL low to FB high is 11 and 14 ps shorter because word 15 is now written with 0x0000
+  rather than 0xAAAA. WWL15 then falls 17 ps later (45.974 against 45.957 ns at ss -40 C), as
+  every access device of the row has its channel at 0 V under it. Scratch runs of the first five cycles at ss -40 C gave 0.7492 ns
+  for the old sequence's writes (word 0 = 0x5555, word 15 = 0xAAAA) and 0.7492 ns for word 1 =
+  0xFFFF then word 15 = 0xAAAA, so the data of word 15 sets the gap and the write before it
+  does not. The new figure is the smaller, so the gap is now bounded by the harder write.
+- The end-of-read gaps are taken in row 15 instead of row 0, and on 0x0000 over 0x0000 instead
+  of 0x5555 over 0xAAAA. They move by 3 to 7 ps. The runs do not separate the row from the
+  data.
+- The model's reference at tt is 19 ps slower than before, because row 0 is now read with
+  every Q falling. At tt every bit of row 0 settles 25 ps after the same bit of row 15 (1.0870
+  against 1.0618 ns at bit 8), while at ss the two rows are within 2.2 ps. The model's
+  rowpath times row 15, so the model is 4.05 % short at tt, inside the row's 10 %. The rows
+  at tt have not been run through access_rows.
+
+CI's seven runs of the sequence drop from about 405 to about 290 s each, about 13 minutes of
+CPU in all.
+
 ## Figures of the first cut
 
 These are superseded by README's results table: the corners, the periphery's PMOS and the
@@ -800,9 +863,11 @@ on the faster machine, it took 300 to 322 s from its first file to its last (at 
 |---|---|---|
 | 1 | colread deck step 50 ps instead of 20 ps | 56 to 38 s, its figures moved 0.2 to 0.7 %; kept |
 | 2 | rowpath deck step 50 ps | its end-of-cycle figures moved up to 4 %; rejected |
+| 3 | the access sequence cut from 15 to 10 cycles (bench and reference alike) | at tt on the drawn core 12.2 to 10.5 min, the access reference 416 to 292 s; kept |
 
 The access reference is the access bench's own sequence on the whole macro, which the row
-compares against, so it is kept whole. No third attempt has been made.
+compares against, so it is cut only with the bench's (The access sequence cut to its slowest
+reads). The budget is still missed at tt.
 
 ## Crossings
 
