@@ -54,7 +54,8 @@ Xl_q15 q15 0 0 vddi vddi ql15 sky130_fd_sc_hd__inv_1
 .csparam vdd_v={vdd}
 .option klu
 .save v(clk) v(sae) v(rows_low) v(q15) v(xcore.rwl15) v(xcore.wwl15) v(xcore.fb15)
-.tran 20p 38n
+* The access bench's 50 ps step: the model's delays and their reference share one grid.
+.tran 50p 38n
 
 .control
 run
