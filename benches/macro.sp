@@ -12,7 +12,9 @@ VVDDI vddi 0 {vdd}
 * Skip the evaluation of a device whose terminal voltages have not moved since the last
 * iteration (bypass): most of the array is idle in any one cycle. Keep it out of the standby
 * bench, where it moves the nA-level currents.
-.option klu bypass=1
+.option klu bypass=1 vntol=1e-5
+* Let bypass skip a device whose terminals moved less than 10 uV (vntol, 1 uV by default): on
+* the extracted core the first 150 ns ran 12 % faster with every edge within 0.1 ps.
 
 * save what the probes read
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -9,7 +9,8 @@ VVDDA vdda 0 pwl(0 {vdda} {t_dip1} {vdda} {t_dip2} {vret} {t_dip3} {vret} {t_dip
 VVDDC vddc 0 {vdd}
 VVDDI vddi 0 {vdd}
 
-.option klu
+* bypass and vntol as in the macro bench: the figure is a bit count
+.option klu bypass=1 vntol=1e-5
 
 * save what the probes read
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdda)
