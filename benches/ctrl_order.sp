@@ -1,6 +1,7 @@
 * ctrl_order: end-of-cycle order of the access controller
 * The controller's ctrl_seq runs in Icarus from build/ctrl_seq.vvp, which `make` builds.
 .include ../cells/ctrl.spice
+.include ../cells/ctrl_time.spice
 
 Vdd vdd 0 {vdd}
 

@@ -31,6 +31,7 @@ Xl_q15 q15 0 0 vddi vddi ql15 sky130_fd_sc_hd__inv_1
 
 * include the blocks' levels
 .include ../cells/ctrl.spice
+.include ../cells/ctrl_time.spice
 .include ../cells/core.spice
 .include ../cells/decoder.spice
 .include ../cells/column.spice

@@ -71,4 +71,71 @@ Xu_lat_d12 D12 lopen VSS VSS VDD VDD DL12 sky130_fd_sc_hd__dlxtp_1
 Xu_lat_d13 D13 lopen VSS VSS VDD VDD DL13 sky130_fd_sc_hd__dlxtp_1
 Xu_lat_d14 D14 lopen VSS VSS VDD VDD DL14 sky130_fd_sc_hd__dlxtp_1
 Xu_lat_d15 D15 lopen VSS VSS VDD VDD DL15 sky130_fd_sc_hd__dlxtp_1
+
+* Wire loads, estimated at 0.2 fF/um for the strip's routing on met1 to met3 (the kit
+* cells' own wiring is in their extraction)
+* latch enable: 20 latch gates spread along the strip, about 150 um
+Cw_lopen lopen VSS 30f
+* clock and requests: five gates at the strip's decoder end, about 40 um; 10 um each
+Cw_clk CLK VSS 8f
+Cw_rd_req RD_REQ VSS 2f
+Cw_wr_req WR_REQ VSS 2f
+* internal nets between neighbouring cells, 5 to 15 um
+Cw_gclk_rd gclk_rd VSS 2f
+Cw_gclk_wr gclk_wr VSS 3f
+Cw_wden_rst wden_rst_b VSS 1f
+Cw_wden_q wden_q VSS 1f
+Cw_pre_on pre_on VSS 2f
+* ROWS_LOW from the core's left edge to its gates, about 20 um
+Cw_rows_low ROWS_LOW VSS 4f
+* strobes from their buffers to the pins under the core's left edge, about 40 um
+Cw_rwlen RWLEN VSS 8f
+Cw_wwlen WWLEN VSS 8f
+Cw_fben FBEN VSS 8f
+Cw_wden WDEN VSS 8f
+Cw_sae SAE VSS 8f
+Cw_pre PRE_B VSS 8f
+Cw_wpre WPRE_B VSS 8f
+* latched address to the pins under the decoder, about 20 um; data to column b's foot, about 40 um
+Cw_al3 AL3 VSS 4f
+Cw_al2 AL2 VSS 4f
+Cw_al1 AL1 VSS 4f
+Cw_al0 AL0 VSS 4f
+Cw_dl0 DL0 VSS 8f
+Cw_dl1 DL1 VSS 8f
+Cw_dl2 DL2 VSS 8f
+Cw_dl3 DL3 VSS 8f
+Cw_dl4 DL4 VSS 8f
+Cw_dl5 DL5 VSS 8f
+Cw_dl6 DL6 VSS 8f
+Cw_dl7 DL7 VSS 8f
+Cw_dl8 DL8 VSS 8f
+Cw_dl9 DL9 VSS 8f
+Cw_dl10 DL10 VSS 8f
+Cw_dl11 DL11 VSS 8f
+Cw_dl12 DL12 VSS 8f
+Cw_dl13 DL13 VSS 8f
+Cw_dl14 DL14 VSS 8f
+Cw_dl15 DL15 VSS 8f
+* address and data from the macro's bottom-edge pins to the latches, about 10 um
+Cw_a3 A3 VSS 2f
+Cw_a2 A2 VSS 2f
+Cw_a1 A1 VSS 2f
+Cw_a0 A0 VSS 2f
+Cw_d0 D0 VSS 2f
+Cw_d1 D1 VSS 2f
+Cw_d2 D2 VSS 2f
+Cw_d3 D3 VSS 2f
+Cw_d4 D4 VSS 2f
+Cw_d5 D5 VSS 2f
+Cw_d6 D6 VSS 2f
+Cw_d7 D7 VSS 2f
+Cw_d8 D8 VSS 2f
+Cw_d9 D9 VSS 2f
+Cw_d10 D10 VSS 2f
+Cw_d11 D11 VSS 2f
+Cw_d12 D12 VSS 2f
+Cw_d13 D13 VSS 2f
+Cw_d14 D14 VSS 2f
+Cw_d15 D15 VSS 2f
 .ends ctrl_time

@@ -1,7 +1,7 @@
 """ctrl/ctrl_time.sv and cells/ctrl_time.spice hold the same kit-cell instances.
 
 The RTL instantiates sky130_fd_sc_hd cells by name; the SPICE subcircuit runs
-the same cells as the kit's transistor netlists. This test reads both and
+the same cells, each extracted from the kit's layout, and adds the wire loads. This test reads both and
 requires, for every instance: the same name (SPICE adds the X prefix), the same
 cell, and the same net on each logic pin (pin order from the kit's SPICE
 library); the SPICE power pins on VSS (VGND, VNB) and VDD (VPB, VPWR). Bus bits
@@ -128,8 +128,10 @@ def parse_spice(path, pins_of):
         if line.startswith(".ends"):
             break
         f = line.split()
+        if f[0].startswith("c"):
+            continue
         if not f[0].startswith("x"):
-            raise ValueError(f"{path}: {f[0]}: ctrl_time holds kit-cell instances only")
+            raise ValueError(f"{path}: {f[0]}: ctrl_time holds kit-cell instances and wire loads only")
         name, nodes, cell = f[0][1:], f[1:-1], f[-1]
         if cell not in pins_of:
             raise ValueError(f"{path}: {f[0]}: {cell} is not a kit cell")
@@ -143,6 +145,24 @@ def parse_spice(path, pins_of):
     if not insts:
         raise ValueError(f"{path}: no instance in ctrl_time")
     return ports, insts
+
+
+def parse_wires(path):
+    """{capacitor: (net, farads)} of .subckt ctrl_time: each a wire load from a net to VSS."""
+    lines = _spice_lines(path)
+    start = next(i for i, l in enumerate(lines) if l.startswith(".subckt ctrl_time "))
+    wires = {}
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            break
+        f = line.split()
+        if not f[0].startswith("c"):
+            continue
+        m = re.fullmatch(r"([\d.]+)([fp])", f[3]) if len(f) == 4 else None
+        if not m or f[2] != "vss":
+            raise ValueError(f"{path}: {f[0]}: want 'C NAME NET VSS VALUEf'")
+        wires[f[0]] = (f[1], float(m.group(1)) * {"f": 1e-15, "p": 1e-12}[m.group(2)])
+    return wires
 
 
 @pytest.fixture(scope="module")
@@ -178,6 +198,17 @@ def test_same_cells_and_nets(views):
             if s_pins.get(p, supply) != supply:
                 wrong.append(f"{name}: {p} on {s_pins[p]}, want {supply}")
     assert not wrong, "\n".join(wrong)
+
+
+def test_wire_loads_on_real_nets(views):
+    # Each wire load sits on a port or on a net that an instance uses, and the latch enable,
+    # which spans the strip, carries one.
+    (_, _), (spice_ports, spice) = views
+    nets = set(spice_ports) | {net for _, pins in spice.values() for net in pins.values()}
+    wires = parse_wires(SPICE)
+    strays = [f"{name} on {net}" for name, (net, _) in wires.items() if net not in nets]
+    assert not strays, "wire loads on no net: " + ", ".join(strays)
+    assert any(net == "lopen" and farads > 0 for net, farads in wires.values())
 
 
 def test_unreadable_file_fails(tmp_path):

@@ -36,13 +36,13 @@ MODEL_FIGURES = ["model_t_access_ns", "model_t_q_first_ns", "model_t_wpulse_ns",
 # Level files that each deck needs. The netlist brings the leaf cells, the drawn column and,
 # once drawn, the core; a level that the netlist already holds is not included again.
 LEVELS = {
-    "rowpath": ["core", "decoder"],
+    "rowpath": ["ctrl_time", "core", "decoder"],
     "colread": [],
     "wpulse_cell": [],
     "wpulse_column": [],
     "leak_cell": [],
-    "leak_periph": ["decoder"],
-    "access_ref": ["ctrl", "core", "decoder"],
+    "leak_periph": ["ctrl_time", "decoder"],
+    "access_ref": ["ctrl", "ctrl_time", "core", "decoder"],
 }
 
 # Decks whose cell under test is the schematic bitcell with the drawn row's wire loads

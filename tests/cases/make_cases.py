@@ -164,7 +164,58 @@ def snm_cases():
           ["vin", "i2_out", "i1_out"], [vin, inverter(vin, 0.05, 8.0), inverter(vin, 0.8, 8.0)])
 
 
+def latch_cases():
+    """Latch enables over the macro sequence: each falls as CLK rises and rises delay(index) after
+    CLK falls (never, where delay gives None)."""
+    cycles = pattern.macro()
+    edges, end = pattern.starts(cycles)
+    writes = [index for index, cycle in enumerate(cycles[:-1]) if cycle.kind == "write"]
+
+    def enable(delay):
+        times, levels = [0.0], [VDD]
+        for index, edge in enumerate(edges):
+            if index:
+                times += [edge, edge + RAMP]
+                levels += [levels[-1], 0.0]
+            if delay(index) is None:
+                continue
+            rise = edge + pattern.PERIOD / 2 + delay(index)
+            if rise < (edges[index + 1] if index + 1 < len(edges) else end):
+                times += [rise, rise + RAMP]
+                levels += [0.0, VDD]
+        return times, levels
+
+    def usual(index):
+        # after a read 3.6 ns (a lead of 1.38 ns), after a write 1.8 ns (3.18 ns)
+        return 1.8e-9 if index in writes else 3.6e-9
+
+    def late(cycle, delay):
+        return lambda index: delay if index == cycle else usual(index)
+
+    def written(name, comment, lopen, lopen_hi):
+        shapes = [enable(lopen), enable(lopen_hi)]
+        steps, _ = pattern.levels(cycles)
+        t = np.array(sorted({0.0, end, *shapes[0][0], *shapes[1][0], *(p[0] for p in steps["clk"])}))
+        write(name, comment, ["time", "v(clk)", "lopen", "lopen_hi"],
+              [t, clock(t, "macro")] + [np.interp(t, *shape) for shape in shapes])
+
+    # One enable opens 3.2 ns after the fall that ends one write (a lead of 1.78 ns), the other
+    # 2.9 ns after another write's (2.08 ns). The least lead is 1.78 ns, whichever enable and
+    # write hold it; the reads' 1.38 ns must not count.
+    first, later = writes[2], writes[-3]
+    written("latch_lead_first.dat", f"latch lead: 1.78 ns (lopen_hi after the write of cycle {first}), 2.08 "
+            f"(lopen, cycle {later}), 1.38 after every read", late(later, 2.9e-9), late(first, 3.2e-9))
+    written("latch_lead_later.dat", f"latch lead: 1.78 ns (lopen after the write of cycle {later}), 2.08 "
+            f"(lopen_hi, cycle {first}), 1.38 after every read", late(later, 3.2e-9), late(first, 2.9e-9))
+
+    # lopen stays low through the low phase after one write: a lead of 0.
+    stuck = writes[5]
+    written("latch_lead_never.dat", f"latch lead: lopen never opens after the write of cycle {stuck}: 0 ns",
+            lambda index: None if index == stuck else usual(index), usual)
+
+
 if __name__ == "__main__":
+    latch_cases()
     access_cases()
     bits_cases()
     snm_cases()
