@@ -151,7 +151,7 @@ Xrl_i4 rl3 0 0 vdd vdd rows_low sky130_fd_sc_hd__inv_1
 .meas tran gap_sae_rowslow_ns param='(t_rd_rl_r - t_rd_sae_f)*1e9'
 .meas tran gap_rowslow_wden_ns param='(t_wr_wden_f - t_wr_rl_r)*1e9'
 .meas tran gap_wden_pre_ns param='(t_wr_pre_f - t_wr_wden_f)*1e9'
-.meas tran gap_pre_lopen_ns param='min(t_wr_lopen_r - t_wr_pre_f, t_rd_lopen_r - t_rd_pre_f)*1e9'
+.meas tran gap_rowslow_lopen_ns param='min(t_wr_lopen_r - t_wr_rl_r, t_rd_lopen_r - t_rd_rl_r)*1e9'
 .meas tran t_clk_rwlen_ns param='(t_rd_rwlen_r - t_rd_clk_r)*1e9'
 .meas tran gap_lopen_strobe_ns param='min(min(t_rd_rwlen_r, t_rd_sae_r) - t_rd_lopen_f, min(min(t_wr_wwlen_r, t_wr_fben_r), t_wr_wden_r) - t_wr_lopen_f)*1e9'
 .meas tran gap_pre_strobe_ns param='min(min(t_rd_rwlen_r, t_rd_sae_r) - t_rd_pre_r, min(min(t_wr_wwlen_r, t_wr_fben_r), t_wr_wden_r) - t_wr_pre_r)*1e9'

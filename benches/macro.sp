@@ -19,7 +19,7 @@ VVDDI vddi 0 {vdd}
 * save what the probes read
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + i(vvdd) i(vvdda) v(wden) v(wpre_b) v(pre_b) v(sae)
-+ v(xcore.wwl0) v(xcore.fb0) v(xcore.rwl2) v(xctrl.xtime.lopen)
++ v(xcore.wwl0) v(xcore.fb0) v(xcore.rwl2) v(xctrl.xtime.lopen) v(xctrl.xtime.lopen_hi)
 
 * Keep the 0.1 ns step limit: at 0.25 ns the interpolated FB-to-WDEN gap moves by 30 ps.
 .tran 0.1n {t_end}
@@ -62,9 +62,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata q.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* write the input latches' enable for tools/latch.py
+* write the input latches' enables for tools/latch.py
 let lopen = v(xctrl.xtime.lopen)
-wrdata lopen.dat v(clk) lopen
+let lopen_hi = v(xctrl.xtime.lopen_hi)
+wrdata lopen.dat v(clk) lopen lopen_hi
 rusage all
 quit
 .endc

@@ -42,15 +42,19 @@ Xu_pre_on CLK WDEN ROWS_LOW VSS VSS VDD VDD pre_on sky130_fd_sc_hd__nor3b_4
 Xu_drv_pre pre_on VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_8
 Xu_drv_wpre pre_on VSS VSS VDD VDD WPRE_B sky130_fd_sc_hd__inv_8
 
-* Latch enable: lopen = !CLK & !PRE_B; nor2_4 for 20 latch gates (1.75 fF
-* each) and their wire, about 45 fF, through its two-high PMOS stack (a nor2_2
-* was still at half the supply 2 ns after the fall at tt); it closes the
-* latches directly on CLK rising.
-Xu_lopen CLK PRE_B VSS VSS VDD VDD lopen sky130_fd_sc_hd__nor2_4
+* Latch enable: !CLK & ROWS_LOW, so the latches open as soon as the far end of
+* the rows is back in hold. A new DL then moves only WBL, as no word line is up.
+* Two nor2b_4, each for 10 latch gates (1.75 fF each) and their half of the
+* strip, about 33 fF: through the two-high PMOS stack one nor2b_4 took 0.73 ns
+* from ROWS_LOW to all 20 at ss, two take 0.51 ns. Each closes its latches
+* directly on CLK rising.
+Xu_lopen CLK ROWS_LOW VSS VSS VDD VDD lopen sky130_fd_sc_hd__nor2b_4
+Xu_lopen_hi CLK ROWS_LOW VSS VSS VDD VDD lopen_hi sky130_fd_sc_hd__nor2b_4
 
 * Address and data latches (dlxtp_1: transparent while GATE is high); the
 * smallest latch, as each output drives one predecoder input or one write
-* driver (under 20 fF).
+* driver (under 20 fF). lopen takes the address and DL0 to DL5, lopen_hi DL6
+* to DL15.
 Xu_lat_a3 A3 lopen VSS VSS VDD VDD AL3 sky130_fd_sc_hd__dlxtp_1
 Xu_lat_a2 A2 lopen VSS VSS VDD VDD AL2 sky130_fd_sc_hd__dlxtp_1
 Xu_lat_a1 A1 lopen VSS VSS VDD VDD AL1 sky130_fd_sc_hd__dlxtp_1
@@ -61,21 +65,22 @@ Xu_lat_d2 D2 lopen VSS VSS VDD VDD DL2 sky130_fd_sc_hd__dlxtp_1
 Xu_lat_d3 D3 lopen VSS VSS VDD VDD DL3 sky130_fd_sc_hd__dlxtp_1
 Xu_lat_d4 D4 lopen VSS VSS VDD VDD DL4 sky130_fd_sc_hd__dlxtp_1
 Xu_lat_d5 D5 lopen VSS VSS VDD VDD DL5 sky130_fd_sc_hd__dlxtp_1
-Xu_lat_d6 D6 lopen VSS VSS VDD VDD DL6 sky130_fd_sc_hd__dlxtp_1
-Xu_lat_d7 D7 lopen VSS VSS VDD VDD DL7 sky130_fd_sc_hd__dlxtp_1
-Xu_lat_d8 D8 lopen VSS VSS VDD VDD DL8 sky130_fd_sc_hd__dlxtp_1
-Xu_lat_d9 D9 lopen VSS VSS VDD VDD DL9 sky130_fd_sc_hd__dlxtp_1
-Xu_lat_d10 D10 lopen VSS VSS VDD VDD DL10 sky130_fd_sc_hd__dlxtp_1
-Xu_lat_d11 D11 lopen VSS VSS VDD VDD DL11 sky130_fd_sc_hd__dlxtp_1
-Xu_lat_d12 D12 lopen VSS VSS VDD VDD DL12 sky130_fd_sc_hd__dlxtp_1
-Xu_lat_d13 D13 lopen VSS VSS VDD VDD DL13 sky130_fd_sc_hd__dlxtp_1
-Xu_lat_d14 D14 lopen VSS VSS VDD VDD DL14 sky130_fd_sc_hd__dlxtp_1
-Xu_lat_d15 D15 lopen VSS VSS VDD VDD DL15 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d6 D6 lopen_hi VSS VSS VDD VDD DL6 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d7 D7 lopen_hi VSS VSS VDD VDD DL7 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d8 D8 lopen_hi VSS VSS VDD VDD DL8 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d9 D9 lopen_hi VSS VSS VDD VDD DL9 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d10 D10 lopen_hi VSS VSS VDD VDD DL10 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d11 D11 lopen_hi VSS VSS VDD VDD DL11 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d12 D12 lopen_hi VSS VSS VDD VDD DL12 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d13 D13 lopen_hi VSS VSS VDD VDD DL13 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d14 D14 lopen_hi VSS VSS VDD VDD DL14 sky130_fd_sc_hd__dlxtp_1
+Xu_lat_d15 D15 lopen_hi VSS VSS VDD VDD DL15 sky130_fd_sc_hd__dlxtp_1
 
 * Wire loads, estimated at 0.2 fF/um for the strip's routing on met1 to met3 (the kit
 * cells' own wiring is in their extraction)
-* latch enable: 20 latch gates spread along the strip, about 150 um
-Cw_lopen lopen VSS 30f
+* latch enables: 10 latch gates each, along half of the strip, about 75 um
+Cw_lopen lopen VSS 15f
+Cw_lopen_hi lopen_hi VSS 15f
 * clock and requests: five gates at the strip's decoder end, about 40 um; 10 um each
 Cw_clk CLK VSS 8f
 Cw_rd_req RD_REQ VSS 2f

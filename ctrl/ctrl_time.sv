@@ -24,7 +24,8 @@ module ctrl_time (
   wire wden_rst_b;  // low while CLK is low and ROWS_LOW is high: ends WDEN
   wire wden_q;      // the WDEN latch, before its buffer
   wire pre_on;      // high while CLK is low, ROWS_LOW high and WDEN low
-  wire lopen;       // input latches transparent: CLK low and PRE_B low
+  wire lopen;       // address and DL[5:0] latches transparent: CLK low, ROWS_LOW high
+  wire lopen_hi;    // the same for DL[15:6]
 
   // Clock gates: GATE is latched while CLK is low, so the request of the
   // previous cycle decides whether this high phase fires. The read gate is
@@ -56,12 +57,13 @@ module ctrl_time (
   sky130_fd_sc_hd__inv_8   u_drv_pre  (.A(pre_on), .Y(PRE_B));
   sky130_fd_sc_hd__inv_8   u_drv_wpre (.A(pre_on), .Y(WPRE_B));
 
-  // Input latches open once PRE_B is low (so after ROWS_LOW and WDEN), and
-  // close directly on CLK rising, one gate ahead of every strobe. nor2_4 for
-  // 20 latch gates and their wire (about 45 fF).
-  sky130_fd_sc_hd__nor2_4 u_lopen (.A(CLK), .B(PRE_B), .Y(lopen));
+  // Input latches open once the far end of the rows is back in hold
+  // (ROWS_LOW), and close directly on CLK rising, one gate ahead of every
+  // strobe. Two nor2b_4, each for 10 latch gates and half of the strip.
+  sky130_fd_sc_hd__nor2b_4 u_lopen    (.A(CLK), .B_N(ROWS_LOW), .Y(lopen));
+  sky130_fd_sc_hd__nor2b_4 u_lopen_hi (.A(CLK), .B_N(ROWS_LOW), .Y(lopen_hi));
 
-  // Address and data latches, transparent while lopen is high.
+  // Address and data latches, transparent while lopen or lopen_hi is high.
   sky130_fd_sc_hd__dlxtp_1 u_lat_a3 (.D(A[3]), .GATE(lopen), .Q(AL[3]));
   sky130_fd_sc_hd__dlxtp_1 u_lat_a2 (.D(A[2]), .GATE(lopen), .Q(AL[2]));
   sky130_fd_sc_hd__dlxtp_1 u_lat_a1 (.D(A[1]), .GATE(lopen), .Q(AL[1]));
@@ -72,15 +74,15 @@ module ctrl_time (
   sky130_fd_sc_hd__dlxtp_1 u_lat_d3 (.D(D[3]), .GATE(lopen), .Q(DL[3]));
   sky130_fd_sc_hd__dlxtp_1 u_lat_d4 (.D(D[4]), .GATE(lopen), .Q(DL[4]));
   sky130_fd_sc_hd__dlxtp_1 u_lat_d5 (.D(D[5]), .GATE(lopen), .Q(DL[5]));
-  sky130_fd_sc_hd__dlxtp_1 u_lat_d6 (.D(D[6]), .GATE(lopen), .Q(DL[6]));
-  sky130_fd_sc_hd__dlxtp_1 u_lat_d7 (.D(D[7]), .GATE(lopen), .Q(DL[7]));
-  sky130_fd_sc_hd__dlxtp_1 u_lat_d8 (.D(D[8]), .GATE(lopen), .Q(DL[8]));
-  sky130_fd_sc_hd__dlxtp_1 u_lat_d9 (.D(D[9]), .GATE(lopen), .Q(DL[9]));
-  sky130_fd_sc_hd__dlxtp_1 u_lat_d10 (.D(D[10]), .GATE(lopen), .Q(DL[10]));
-  sky130_fd_sc_hd__dlxtp_1 u_lat_d11 (.D(D[11]), .GATE(lopen), .Q(DL[11]));
-  sky130_fd_sc_hd__dlxtp_1 u_lat_d12 (.D(D[12]), .GATE(lopen), .Q(DL[12]));
-  sky130_fd_sc_hd__dlxtp_1 u_lat_d13 (.D(D[13]), .GATE(lopen), .Q(DL[13]));
-  sky130_fd_sc_hd__dlxtp_1 u_lat_d14 (.D(D[14]), .GATE(lopen), .Q(DL[14]));
-  sky130_fd_sc_hd__dlxtp_1 u_lat_d15 (.D(D[15]), .GATE(lopen), .Q(DL[15]));
+  sky130_fd_sc_hd__dlxtp_1 u_lat_d6 (.D(D[6]), .GATE(lopen_hi), .Q(DL[6]));
+  sky130_fd_sc_hd__dlxtp_1 u_lat_d7 (.D(D[7]), .GATE(lopen_hi), .Q(DL[7]));
+  sky130_fd_sc_hd__dlxtp_1 u_lat_d8 (.D(D[8]), .GATE(lopen_hi), .Q(DL[8]));
+  sky130_fd_sc_hd__dlxtp_1 u_lat_d9 (.D(D[9]), .GATE(lopen_hi), .Q(DL[9]));
+  sky130_fd_sc_hd__dlxtp_1 u_lat_d10 (.D(D[10]), .GATE(lopen_hi), .Q(DL[10]));
+  sky130_fd_sc_hd__dlxtp_1 u_lat_d11 (.D(D[11]), .GATE(lopen_hi), .Q(DL[11]));
+  sky130_fd_sc_hd__dlxtp_1 u_lat_d12 (.D(D[12]), .GATE(lopen_hi), .Q(DL[12]));
+  sky130_fd_sc_hd__dlxtp_1 u_lat_d13 (.D(D[13]), .GATE(lopen_hi), .Q(DL[13]));
+  sky130_fd_sc_hd__dlxtp_1 u_lat_d14 (.D(D[14]), .GATE(lopen_hi), .Q(DL[14]));
+  sky130_fd_sc_hd__dlxtp_1 u_lat_d15 (.D(D[15]), .GATE(lopen_hi), .Q(DL[15]));
 
 endmodule

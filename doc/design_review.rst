@@ -7,7 +7,7 @@ first review gave DR-1 to DR-9, a second review of the plan gave its cases 1 to 
 here), the review of the first whole macro gave R-1 to R-7, and the work on the model, the
 controller's flow and the faults gave R-8 to R-12. Of the review of the finished specification
 (R-13 to R-17) and that of the plan's next phase (DR-10 to DR-14), R-13, R-14, R-17 and DR-12
-are here. Severity is *high* where the
+are here, and of the review of the drawn core (R-18 to R-21), R-18. Severity is *high* where the
 macro would return wrong data, *medium* where a limit or a figure is at risk, and *low* for
 the record.
 
@@ -41,7 +41,7 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - Address and data latches reopen on the edge that ends the strobes, so a new address
        glitches its row during a write.
      - high
-     - Latches are kit latch cells that open only after ROWS_LOW (``lopen = nor2(CLK, PRE_B)``).
+     - Latches are kit latch cells that open only after ROWS_LOW (``lopen = nor2b(CLK, ROWS_LOW)``).
      - Macro bench: inputs carry junk from 0.3 ns after each edge to 1.5 ns before the next,
        words visited even then odd, D on a read the complement of the word.
      - Holds: bits_ok 512 at tt, ss, ff, fs and sf (CI run, ext); tests/test_pattern.py passes.
@@ -313,3 +313,10 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        runs the clean specification whole.
      - Caught: both access runs fail at ss, sch and ext (read cycle 9, q1 never settles);
        rowpath completes with t_clk_sae_ns 0.172 against 0.423 ns.
+   * - R-18
+     - After a write, latches opening after the precharge never opened at ss cold: 272 of 512
+       bits.
+     - high
+     - Open on ROWS_LOW with CLK low.
+     - Macro bench, ``latch_lead_after_write``.
+     - ss: 512 bits, lead 1.53 ns (``signoff sim``, ext).

@@ -24,25 +24,26 @@ set_input_delay -clock clk -min 0.3 $pins
 set_input_delay -clock clk -max 8.5 [get_ports RST_N]
 set_input_delay -clock clk -min 0.3 [get_ports RST_N]
 
-# Dummy row: ROWS_LOW falls 0.3 to 2.0 ns after the rise and rises as long after the fall
-# The window is assumed, not measured, and wide for a row driver's delay at any corner.
+# Dummy row: ROWS_LOW falls 0.3 to 2.1 ns after the rise and rises 0.3 to 3.0 ns after the fall
+# The macro bench at ss 1.6 V -40 C on the extracted core gives the slow ends: it falls 1.63 to
+# 1.92 ns after the rise, and rises 1.77 ns after the fall that ends a read and 2.88 ns after
+# one that ends a write. The fast ends are assumed.
 set rows_low [get_ports ROWS_LOW]
-set_input_delay -clock clk -fall -max 2.0 $rows_low
+set_input_delay -clock clk -fall -max 2.1 $rows_low
 set_input_delay -clock clk -fall -min 0.3 $rows_low
-set_input_delay -clock clk -clock_fall -rise -max 2.0 -add_delay $rows_low
+set_input_delay -clock clk -clock_fall -rise -max 3.0 -add_delay $rows_low
 set_input_delay -clock clk -clock_fall -rise -min 0.3 -add_delay $rows_low
 
 # End-of-cycle gates
 # In u_pre_on and u_wden_rst CLK is data that ends the cycle after ROWS_LOW, so the clock
-# stops there. Otherwise PRE_B would be a clock into u_lopen and its late arrival would
-# stand for the latches' closing edge, which CLK alone sets through u_lopen/A.
+# stops there: PRE_B, WPRE_B and the WDEN latch's reset are not clocks.
 set_sense -type clock -stop_propagation -clocks [get_clocks clk] \
   [get_pins {u_time.u_pre_on/A u_time.u_wden_rst/A_N}]
 
-# PRE_B opens the latches while CLK is low, after ROWS_LOW, by design. A gating check on
-# u_lopen would ask it to settle before CLK falls. The order is checked in ngspice by the
-# ctrl_order and macro benches.
-set_disable_inferred_clock_gating [get_cells u_time.u_lopen]
+# ROWS_LOW opens the latches while CLK is low, by design. A gating check on u_lopen would
+# ask it to settle before CLK falls. The order is checked in ngspice by the ctrl_order and
+# macro benches.
+set_disable_inferred_clock_gating [get_cells {u_time.u_lopen u_time.u_lopen_hi}]
 
 # Latched address and data at the core by the rise that starts the access
 set_output_delay -clock clk -max 0.0 [get_ports {AL[*] DL[*]}]

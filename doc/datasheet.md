@@ -87,9 +87,9 @@ While CLK is high, a read raises the row's RWL and opens the output latch (SAE),
 lowers the row's FB, raises its WWL and enables the write drivers (WDEN). At the falling edge
 the steps follow in a fixed order: SAE falls on the undelayed clock, then WWL and RWL fall, then
 FB rises (its driver chain is one stage longer). The dummy row at the far end of the word lines
-reports its lines low (ROWS_LOW), and only then does WDEN fall, the bitline precharge turn on and
-the input latches open. While CLK is low the bitlines are precharged and the address settles
-through the predecoders.
+reports its lines low (ROWS_LOW), and only then do the input latches open and WDEN fall, and
+then the bitline precharge turns on. While CLK is low the bitlines are precharged and the
+address settles through the predecoders.
 
 With the clock stopped low and EN low, no strobe fires, every word line is low and every FB
 line is high, which is the standby state. VDDA may then be lowered for retention (below).

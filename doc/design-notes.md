@@ -805,6 +805,54 @@ Every figure is the same to 1 ps or explained below.
 CI's seven runs of the sequence drop from about 405 to about 290 s each, about 13 minutes of
 CPU in all.
 
+## The controller after a write
+
+### The input latches opened too late after a write (R-18)
+- Seen: with ctrl_time's kit cells extracted from the kit's layouts and an estimated wire load
+  on every controller net (0.2 fF/um, 30 fF on lopen), the macro bench at ss 1.6 V -40 C
+  (`signoff sim signoff/makeram.toml macro --corner ss`, ext, at 2a58141) read 272 of 512
+  bits. After every write lopen rose to only 0.15 VDD before CLK rose, so the next cycle ran
+  on the old address and data. After a read it opened 3.56 ns after the fall. signoff voided
+  the run, because the read of word 2 never came and the measure tr_rwl found nothing;
+  tools/bits.py and tools/latch.py on the run's files gave the figures.
+- Cause: the latches were enabled by !CLK & !PRE_B. After a write PRE_B falls only after
+  ROWS_LOW, the reset of the WDEN latch, WDEN's buffer, the precharge gate and its inv_8, and
+  lopen then rises through a nor2_4's stacked PMOS. The kit's transistor netlists, which the
+  benches ran until then, carry no junction areas and no cell wiring, and the latches opened
+  0.56 ns earlier there. The timed model runs its controller at zero delay and the flow's SDC
+  disabled the gating check on u_lopen, so neither could show it.
+- Fix: the latches open on ROWS_LOW with CLK low (nor2b, A = CLK, B_N = ROWS_LOW). Once
+  ROWS_LOW is high no word line is up, so a new AL reaches no row and a new DL moves only WBL;
+  the precharge still waits for WDEN. One nor2b_4 for all 20 latches gave bits_ok 512 and a
+  lead of 1.34 ns at ss (macro bench, ext), with lopen rising 0.76 ns after ROWS_LOW through
+  its two-high PMOS stack into about 65 fF. Two nor2b_4, each for 10 latches and half of the
+  strip (lopen: the address and DL0 to DL5; lopen_hi: DL6 to DL15), brought that to 0.54 ns.
+- The figures of the final controller at ss 1.6 V -40 C, macro bench, ext (`signoff sim`,
+  20.3 min on the loaded machine, and a copy of its deck that also saved the controller's nets):
+
+| figure | after a write | after a read |
+|---|---|---|
+| ROWS_LOW rises, after CLK falls | 2.87 to 2.88 ns | 1.77 ns |
+| lopen and lopen_hi rise, after CLK falls | 3.41 to 3.43 ns | 2.31 ns |
+| lead, lopen up to CLK's rise (lopen_lead_ns) | 1.53 ns | 2.66 ns |
+| lopen up to the last AL or DL change, 50 % to 50 % | 0.74 to 0.95 ns | |
+| AL and DL settled before CLK rises | at least 0.59 ns | at least 0.66 ns |
+
+  bits_ok 512, p_macro_uw 217.7. The latches close 0.106 to 0.109 ns after CLK rises, and
+  ROWS_LOW falls 1.63 to 1.92 ns after it. The row latch_lead_after_write asks for 1.4 ns: the
+  latches' 0.95 ns and half again.
+- The flow's SDC now takes ROWS_LOW's window from these figures (falls at most 2.1 ns after
+  the rise, rises at most 3.0 ns after the fall; it had assumed 2.0 ns for both) and keeps the
+  gating check off on both latch-enable gates. `make ctrl_flow`: setup slack 0.000 (the latches
+  borrow), hold slack 0.295 ns, no route violation; the detailed router needed 10.7 minutes
+  for four stubborn spacing violations on met1 and met3, where it had taken seconds before.
+- ctrl_order at ss now prints latch_errors 4: its inputs reach the pins 0.16 ns after CLK,
+  because its clock buffer is a buf_2 into the controller's clock load, while the latches
+  close 0.21 ns after CLK there. That is inside the datasheet's 0.3 ns hold, which the bench
+  does not keep. The pins bench, which drives every input exactly 0.3 ns after CLK at the pins,
+  read 512 of 512 bits at ss 1.6 V -40 C with the latches closing 70 ps after CLK, 230 ps
+  before D moves (`signoff sim signoff/makeram.toml pins --corner ss`, ext, 16 min).
+
 ## Figures of the first cut
 
 These are superseded by README's results table: the corners, the periphery's PMOS and the
