@@ -45,6 +45,10 @@ LEVELS = {
     "access_ref": ["ctrl", "ctrl_time", "core", "decoder"],
 }
 
+# The word around the searched cell in wpulse_column: the rest of the row written 0, the word
+# that needs the longest pulse and the model's reference, or written 1, recorded beside it
+REST_ZEROS, REST_ONES = ".param rest_wbl=0", ".param rest_wbl=1"
+
 # Decks whose cell under test is the schematic bitcell with the drawn row's wire loads
 DRAWN_CELL_DECKS = {"wpulse_cell"}
 
@@ -207,8 +211,9 @@ def drawn_cell(netlist_text, row):
     return "\n".join(body + capacitors + [".ends bitcell_drawn"]) + "\n"
 
 
-def assemble(deck, env, body_extra=""):
-    """Write DECK's run file into the run folder: title, header, netlist, levels, body."""
+def assemble(deck, env, body_extra="", name=None):
+    """Write DECK's run file (NAME.sp, by default DECK.sp) into the run folder: title, header,
+    netlist, levels, body."""
     source = (DECKS / f"{deck}.sp").read_text().splitlines()
     title, body = source[0], source[1:]
     run_dir = Path(env["dir"])
@@ -232,14 +237,14 @@ def assemble(deck, env, body_extra=""):
         lines.append(f".include {path}")
     lines.append(body_extra)
     lines.extend(body)
-    run_file = run_dir / f"{deck}.sp"
+    run_file = run_dir / f"{name or deck}.sp"
     run_file.write_text("\n".join(lines) + "\n")
     return run_file
 
 
-def run_spice(deck, env, body_extra=""):
+def run_spice(deck, env, body_extra="", name=None):
     """Run one deck in ngspice; return its log, or raise on any failure."""
-    run_file = assemble(deck, env, body_extra)
+    run_file = assemble(deck, env, body_extra, name)
     log_file = run_file.with_suffix(".log")
     progress(f"{deck}: ngspice -b {run_file.name}")
     start = time.monotonic()
@@ -256,8 +261,8 @@ def run_spice(deck, env, body_extra=""):
     return text
 
 
-def block_figures(deck, env):
-    return parse_figures(run_spice(deck, env), DECK_FIGURES[deck], deck)
+def block_figures(deck, env, body_extra="", name=None):
+    return parse_figures(run_spice(deck, env, body_extra, name), DECK_FIGURES[deck], name or deck)
 
 
 # Steps
@@ -358,7 +363,8 @@ def main(argv):
                 for name, value in access_reference(env).items():
                     print(f"{name} = {value:.5f}")
             else:
-                for name, value in block_figures(deck, env).items():
+                extra = REST_ZEROS if deck == "wpulse_column" else ""
+                for name, value in block_figures(deck, env, extra).items():
                     print(f"{name} = {value:.6g}")
             return 0
         if argv:
@@ -377,7 +383,8 @@ def main(argv):
         model = run_model(env, params_file)
 
         # Run the references
-        ref_wpulse = block_figures("wpulse_column", env)["t_wpulse_ns"]
+        ref_wpulse = block_figures("wpulse_column", env, REST_ZEROS)["t_wpulse_ns"]
+        ref_wpulse_ones = block_figures("wpulse_column", env, REST_ONES, "wpulse_column_ones")["t_wpulse_ns"]
         ref_access = access_reference(env)
 
         # Print every figure
@@ -388,8 +395,10 @@ def main(argv):
         print(f"ref_t_access_ns = {ref_access['t_access_ns']:.5f}")
         print(f"ref_t_q_first_ns = {ref_access['t_q_first_ns']:.5f}")
         print(f"ref_t_wpulse_ns = {ref_wpulse:.5f}")
+        print(f"ref_t_wpulse_ones_ns = {ref_wpulse_ones:.5f}")
         print(f"access_error_pct = {error_pct(model['model_t_access_ns'], ref_access['t_access_ns']):.4f}")
         print(f"wpulse_error_pct = {error_pct(model['model_t_wpulse_ns'], ref_wpulse):.4f}")
+        print(f"wpulse_ones_error_pct = {error_pct(model['model_t_wpulse_ns'], ref_wpulse_ones):.4f}")
         return 0
     except (BenchError, OSError) as error:
         print(f"Error: model_bench: {error}", file=sys.stderr)

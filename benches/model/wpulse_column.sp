@@ -64,7 +64,11 @@ CW_DL dl 0 5f
 * hold the other rows: word lines low, FB high
 Xb_on vddi 0 0 vddi vddi on sky130_fd_sc_hd__buf_2
 Xb_off 0 0 0 vddi vddi off sky130_fd_sc_hd__buf_2
-Xb_bl vddi 0 0 vddi vddi bl sky130_fd_sc_hd__buf_4
+
+* Write rest_wbl (0 or 1, set by tools/model_bench.py) to the rest of the row. A 0 needs the
+* longest pulse: the rest's access devices conduct, and their channel charge slows WWL.
+Vs_bl s_bl 0 {rest_wbl*vdd}
+Xb_bl s_bl 0 0 vddi vddi bl sky130_fd_sc_hd__buf_4
 
 * place the row: driver and the rest of the row
 Xrd on on off wwlen fben wwl15 rwl15 fb15 vdd 0 rowdrv
