@@ -26,7 +26,7 @@ Xbpb vdd 0 0 vdd vdd pb sky130_fd_sc_hd__buf_2
 Xbre lo 0 0 vdd vdd rwlen sky130_fd_sc_hd__buf_2
 Xboff lo 0 0 vdd vdd off sky130_fd_sc_hd__buf_2  $ held word lines of the other rows
 Xbon vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_2  $ held FB of the other rows, RBL level
-Xbwr dl 0 0 vdd vdd wblr sky130_fd_sc_hd__buf_4  $ the other columns' WBL in a word write
+Xbwr lo 0 0 vdd vdd wblr sky130_fd_sc_hd__buf_4  $ the other columns' WBL, low: the rest of the word 0, whose formed channels load WWL most
 
 * place the row: driver, cell under test, the other 14 cells lumped, wire
 Xrd pa pb rwlen wwlen fben wwl rwl fb vdd 0 rowdrv

@@ -7,7 +7,8 @@ first review gave DR-1 to DR-9, a second review of the plan gave its cases 1 to 
 here), the review of the first whole macro gave R-1 to R-7, and the work on the model, the
 controller's flow and the faults gave R-8 to R-12. Of the review of the finished specification
 (R-13 to R-17) and that of the plan's next phase (DR-10 to DR-14), R-13, R-14, R-17 and DR-12
-are here, and of the review of the drawn core (R-18 to R-21), R-18. Severity is *high* where the
+are here, and of the review of the drawn core (R-18 to R-21), R-18. P-1 on is found by the
+project's own runs since. Severity is *high* where the
 macro would return wrong data, *medium* where a limit or a figure is at risk, and *low* for
 the record.
 
@@ -320,3 +321,10 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - Open on ROWS_LOW with CLK low.
      - Macro bench, ``latch_lead_after_write``.
      - ss: 512 bits, lead 1.53 ns (``signoff sim``, ext).
+   * - P-1
+     - The model's write pulse came from the lightest word (the rest of the row written 1):
+       13 to 22 % short of a word of zeros.
+     - medium
+     - Block run, reference and wpulse bench write 0 to the rest.
+     - Model bench, every corner.
+     - 0.02 to 0.31 % (``signoff sim``, ext).

@@ -67,7 +67,10 @@ CW_DL dl 0 5f
 * hold the other rows: word lines low, FB high
 Xb_on vddi 0 0 vddi vddi on sky130_fd_sc_hd__buf_2
 Xb_off 0 0 0 vddi vddi off sky130_fd_sc_hd__buf_2
-Xb_bl vddi 0 0 vddi vddi bl sky130_fd_sc_hd__buf_4
+
+* Write 0 to the rest of the row: its access devices then conduct, and their channel charge
+* slows WWL most, so this word needs the longest pulse.
+Xb_bl 0 0 0 vddi vddi bl sky130_fd_sc_hd__buf_4
 
 * place the row: driver, cell under test, the rest of the row
 Xrd on on off wwlen fben wwl rwl fb vdd 0 rowdrv

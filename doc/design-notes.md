@@ -853,6 +853,38 @@ CPU in all.
   read 512 of 512 bits at ss 1.6 V -40 C with the latches closing 70 ps after CLK, 230 ps
   before D moves (`signoff sim signoff/makeram.toml pins --corner ss`, ext, 16 min).
 
+## The model's write pulse and the word around the cell
+
+### The shortest write pulse came from the lightest word
+- Seen: the model bench's block run (benches/model/wpulse_cell.sp) and its reference
+  (wpulse_column.sp) both tied the other 15 cells of the row to one WBL held high. Every search
+  wrote them with ones, their access devices stayed nearly off and WWL carried its lightest
+  load, so model and reference agreed within 2 % while the cell needs a wider pulse in most
+  words. The schematic wpulse bench did the same for a write of 1, as its lumped access gates
+  sat on a WBL that followed DL.
+- Cause: a 0 on the other cells' WBL turns their access devices on under a high WWL, and their
+  channel charge slows WWL's edges. A word of zeros around the cell is the hardest word.
+- Shown: with the reference searching the rest written 0 (9b79e24), the model's figure was
+  13.1 to 22.0 % short at every corner (table).
+- Fix: the block run writes 0 to the rest of the row, the reference searches both words and
+  holds the model to the zeros, and model/params/*.txt are regenerated from the runs below.
+  The schematic wpulse bench holds the other columns' WBL low.
+
+`signoff sim signoff/makeram.toml model --corner C` (ext: the extracted core and column, the
+schematic cell with the drawn column's loads for the block run), ns:
+
+| corner | model, lightest word (before) | model, zeros (after) | reference, rest 0 | error after | reference, rest 1 | model after against rest 1 |
+|---|---|---|---|---|---|---|
+| tt | 0.286 | 0.368 | 0.367 | 0.31 % | 0.286 | 28.7 % |
+| ss | 0.858 | 1.049 | 1.049 | 0.02 % | 0.858 | 22.2 % |
+| ff | 0.192 | 0.238 | 0.238 | 0.09 % | 0.192 | 24.1 % |
+| fs | 1.023 | 1.176 | 1.177 | 0.07 % | 1.024 | 14.9 % |
+| sf | 0.199 | 0.246 | 0.245 | 0.31 % | 0.199 | 23.4 % |
+
+  The access rows of the same runs: 1.27 to 2.25 % (model faster than the transistors). The
+  wpulse bench at ss 1.6 V -40 C, nominal cell (`signoff sim --samples 0`, sch): 0.872 ns
+  with the rest of the word 0, against 0.641 ns with it following DL (at 38cb296).
+
 ## Figures of the first cut
 
 These are superseded by README's results table: the corners, the periphery's PMOS and the
