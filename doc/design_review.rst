@@ -7,15 +7,18 @@ first review gave DR-1 to DR-9, a second review of the plan gave its cases 1 to 
 here), the review of the first whole macro gave R-1 to R-7, and the work on the model, the
 controller's flow and the faults gave R-8 to R-12. Of the review of the finished specification
 (R-13 to R-17) and that of the plan's next phase (DR-10 to DR-14), R-13, R-14, R-17 and DR-12
-are here, and of the review of the drawn core (R-18 to R-21), R-18. P-1 on is found by the
-project's own runs since. Severity is *high* where the
+are here, and of the review of the drawn core (R-18 to R-21), R-18 and R-19. P-1 on is found
+by the project's own runs since. Severity is *high* where the
 macro would return wrong data, *medium* where a limit or a figure is at risk, and *low* for
 the record.
 
-Figures name their run and their source: **sch** is the schematic, **ext** the drawn column
-extracted (bit 15, capacitance only) with 15 schematic columns, **model** the timed model.
+Figures name their run and their source: **sch** is the schematic, **ext** the macro as that
+run built it, **model** the timed model. In the CI run of 0b74815 and the runs after 2a58141,
+ext is the whole core drawn and extracted (capacitance only) with the controller's kit cells
+extracted from the kit's layouts; in "the CI run" with no commit named, which is that of
+2f68d8e, it was the drawn column extracted as bit 15 beside 15 schematic columns.
 ``signoff sim`` runs one bench at one corner with the conditions and mismatch draw of
-``signoff run``; the CI run is ``.ci/run`` on a clean clone.
+``signoff run``; a CI run is ``.ci/run`` on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -33,11 +36,12 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - A fixed end-of-cycle order: WWL low, FB high (FB's chain one stage longer), WDEN low only
        once the dummy row reports its far-end lines low (ROWS_LOW), then precharge.
      - Macro bench at every corner (CI), access bench at ss -40 and 85 C: gaps at bit 15.
-     - Holds at every corner (CI run, ext, macro bench, write of word 0; ns, WWL low to FB high /
-       FB high to WDEN low / WDEN low to WPRE_B low): tt 0.236 / 0.691 / 0.334; ss 0.422 / 1.171
-       / 0.673; ff 0.164 / 0.513 / 0.249; fs 0.266 / 0.952 / 0.457; sf 0.241 / 0.570 / 0.292.
-       Access bench, write of word 15: ss -40 C 0.432 / 1.128 / 0.672; ss 85 C 0.334 / 1.020 /
-       0.540. Smallest 164 ps, over the 50 ps budget; bits_ok 512 at each corner.
+     - Holds at every corner (CI run of 0b74815, ext, macro bench, write of word 0; ns, WWL low
+       to FB high / FB high to WDEN low / WDEN low to WPRE_B low): tt 0.399 / 1.061 / 0.443; ss
+       0.774 / 1.886 / 0.894; ff 0.282 / 0.763 / 0.314; fs 0.448 / 1.451 / 0.586; sf 0.393 /
+       0.883 / 0.388. Access bench, write of word 15: ss -40 C 0.742 / 1.872 / 0.891; ss 85 C
+       0.523 / 1.600 / 0.715. Smallest 282 ps, over the 50 ps budget; bits_ok 512 at each
+       corner.
    * - DR-2
      - Address and data latches reopen on the edge that ends the strobes, so a new address
        glitches its row during a write.
@@ -51,9 +55,9 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - high
      - SAE falls on the undelayed clock; precharge waits for ROWS_LOW.
      - Access bench: ``latch_margin_ns`` (SAE low to bit 15's SO moving), ``gap_sae_rwl_ns``.
-     - Holds (CI run, ext): latch_margin_ns 2.066 (ss -40 C) and 1.912 (ss 85 C). SAE low to RWL
-       low, macro bench: tt 0.190, ss 0.293, ff 0.147, fs 0.235, sf 0.179 ns; RWL low to PRE_B
-       low: 0.645, 1.178, 0.472, 0.868, 0.569 ns.
+     - Holds (CI run of 0b74815, ext): latch_margin_ns 2.806 (ss -40 C) and 2.457 (ss 85 C). SAE
+       low to RWL low, macro bench: tt 0.215, ss 0.355, ff 0.162, fs 0.265, sf 0.195 ns; RWL low
+       to PRE_B low: 0.966, 1.796, 0.685, 1.288, 0.841 ns.
    * - DR-4
      - The read path inverts the data: every bit fails while the access probe still sees edges.
      - high
@@ -103,7 +107,11 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
        cores (40.0 minutes and 1967 s for the same rows in the run of 5ed6462 on the earlier
        machine; the first cut's 1114 s with the macro at tt alone). The macro run is the
        critical path (R-6); the model bench runs 300 to 322 s a corner against its 5 min
-       budget (``signoff/pending``, ``budget:model-time``).
+       budget (``signoff/pending``, ``budget:model-time``). The CI run of 0b74815, on the whole
+       extracted core, took 46.1 min and 4.24 h of CPU (253.0 min user, 1.4 sys) on 8 cores at
+       ``-j 7``, over the 45 min and 3.5 h budgets (``budget:ci``); its largest run held
+       2.81 GB. Under that -j: macro 20.0 min at most (minutes 45), standby 15.4 (35),
+       retention 13.2 (35), model 10.2 (40), ctrl_flow 12.3 (30), access 4.8 (15).
    * - S-1
      - A one is never written with mismatch at slow NMOS and fast PMOS, cold, and no row held it.
      - high
@@ -320,11 +328,16 @@ extracted (bit 15, capacitance only) with 15 schematic columns, **model** the ti
      - high
      - Open on ROWS_LOW with CLK low.
      - Macro bench, ``latch_lead_after_write``.
-     - ss: 512 bits, lead 1.53 ns (``signoff sim``, ext).
+     - 512 bits; lead 1.53 ns at ss, 2.56 to 3.60 elsewhere (CI, 0b74815).
+   * - R-19
+     - CI past its time and CPU budgets; time-outs without margin.
+     - medium
+     - Each time-out at least 1.5 times its run under CI's -j.
+     - CI run of 0b74815.
+     - SIGNOFF PASS; 46.1 min, 4.24 h of CPU: budgets missed (``budget:ci``).
    * - P-1
-     - The model's write pulse came from the lightest word (the rest of the row written 1):
-       13 to 22 % short of a word of zeros.
+     - The model's write pulse came from the lightest word: 13 to 22 % short of a word of zeros.
      - medium
      - Block run, reference and wpulse bench write 0 to the rest.
-     - Model bench, every corner.
-     - 0.02 to 0.31 % (``signoff sim``, ext).
+     - Model bench.
+     - 0.02 to 0.31 % (CI, 0b74815).

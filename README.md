@@ -9,12 +9,14 @@ nfet_01v8_lvt access device without fighting the opposite inverter; reads go thr
 decoupled two-NMOS stack onto a separate read bitline. Every NMOS of the cell is
 nfet_01v8_lvt, under one implant over the tile's N row.
 
-Every analog block is transistors (hand-written SPICE in `cells/`), the controller's timing is
-the kit's standard cells at transistor level, and its request flags are SystemVerilog through
-ngspice's d_cosim. One column, bit 15, is drawn from the kit's device generators
-(`layout/column.tcl`), passes DRC and LVS, and its extracted netlist (capacitance only) stands
-in bit 15 of every macro-level testbench beside 15 schematic columns that carry the drawn
-column's wire loads. A timed SystemVerilog model (`model/makeram_model.sv`) serves a
+Every analog block is transistors (hand-written SPICE in `cells/`). The controller's timing is
+the kit's standard cells, each simulated as extracted from the kit's own layout, with estimated
+wire loads between them, and its request flags are SystemVerilog through ngspice's d_cosim. The
+whole core is drawn from the kit's device generators: 16 columns, each with a dummy tile above
+its 16 rows (`layout/column.tcl`), the row decoder with a driver for the dummy row
+(`layout/rows.tcl`) and the far-end detector, assembled by `layout/core.tcl`. The core passes
+DRC and LVS, and its flat extracted netlist (capacitance only) stands in every macro-level
+testbench. A timed SystemVerilog model (`model/makeram_model.sv`) serves a
 processor's simulations: its controller half is the controller's own RTL, and its core half
 answers the strobes with delays and leakage taken from block runs on transistors at each corner.
 The controller also goes through the stock OpenROAD flow on sky130_fd_sc_hd (`flow/`). The
@@ -27,11 +29,12 @@ datasheet, written as a user guide, is `doc/datasheet.md`.
    |  |  |    |      |      |
  +-v--v--v----v------v------v-+ AL[3:0] DL[15:0] +-------------------------------------------+
  | ctrl: ctrl_seq (d_cosim)   |----------------->| core                                      |
- |       ctrl_time (kit cells:|  RWLEN WWLEN     |  decoder: predec x2, rowdrv x16, dummyrow |
- |       latches, clock gates)|  FBEN WDEN SAE   |    WWL[i] RWL[i] FB[i] --> 16 columns     |
- +-------------^--------------+  PRE_B WPRE_B    |  column x16: bitcell x16, wdrv, rblpre,   |
-               |      ROWS_LOW (dummy row, far end)  sense, olatch --> Q[bit]               |
-               +-------------------------------- +-------------------------------------------+
+ |       ctrl_time (kit cells:|  RWLEN WWLEN     |  decoder: predec x2, rowdrv x16 and one   |
+ |       latches, clock gates)|  FBEN WDEN SAE   |    for the dummy row: WWL RWL FB --> array|
+ +-------------^--------------+  PRE_B WPRE_B    |  column x16: bitcell x16, dummy cell,     |
+               |                                 |    wdrv, rblpre, sense, olatch --> Q[bit] |
+               |   ROWS_LOW                      |  detector past bit 15, on the dummy lines |
+               +---------------------------------+-------------------------------------------+
 ```
 
 Polarity, end to end: D=1, WBL high, Q=1, QB=0, read stack off, RBL stays high, SO low, the
@@ -40,99 +43,104 @@ output latch inverts, Q=1. Inputs are valid from 1.5 ns before the rising edge (
 
 ## Results
 
-The figures below are those of the CI run (`.ci/run` on a clean clone of 2f68d8e, with an
-empty HOME, 23.2 minutes in all): `signoff run signoff/column.toml` ended SIGNOFF PASS and
-`signoff run signoff/makeram.toml` SIGNOFF PASS. The makeram spec group took 1194 s on 8
-cores. signoff prints these rows as "met on the schematic" because the other blocks are
-schematics; its run folders hold the extracted column (`netlists/column.spice`, "extracted by
-Magic"). The source column says what was simulated: **ext** is the macro with the drawn column
-extracted (capacitance only) as bit 15 and 15 schematic columns with its wire loads; **sch** is
-a schematic block bench; **model** is the timed model against the same corner's transistors.
-The corners are the locked file's: tt 1.8 V 27 C; ss and fs 1.6 V -40 C; ff and sf 1.95 V
-85 C. In this kit fs is slow NMOS and fast PMOS, and sf the reverse. Sigma rows are over 30
-mismatch samples.
+The figures below are those of the CI run of 0b74815 (`.ci/run` on a clean clone with an empty
+HOME, 46.1 minutes and 4.24 h of CPU on 8 cores): `signoff run` ended SIGNOFF PASS on
+signoff/column.toml, signoff/core.toml and signoff/makeram.toml. signoff prints the macro's
+rows as "met on the schematic" because the benches' own kit cells (the input buffers, the Q
+loads) stay the kit's transistor netlists; its run folders hold the extracted core and
+controller cells (`netlists/core.spice` and the like, "extracted by Magic"). The source column
+says what was simulated: **ext** is the macro with the whole core drawn and extracted (capacitance only) and
+the controller's kit cells extracted from the kit's layouts, with estimated wires between them,
+each Q loaded by one kit inverter (sky130_fd_sc_hd__inv_1), no wire; **ext column** and **ext
+core** are the drawn column or core alone; **sch** is a schematic block bench; **model** is the
+timed model against the same corner's transistors. The corners are the locked file's: tt 1.8 V
+27 C; ss and fs 1.6 V -40 C; ff and sf 1.95 V 85 C. In this kit fs is slow NMOS and fast PMOS,
+and sf the reverse. Sigma rows are over 30 mismatch samples. The write-pulse rows hold for the
+rest of the row written 0, the word that needs the longest pulse.
 
 | row | limit | condition | figure | source | status |
 |---|---|---|---|---|---|
 | function_tt | bits_ok 512 | tt | 512 | ext | met |
 | function_corners | bits_ok 512 | tt, ss, ff, fs, sf | 512 at each | ext | met |
-| read_access | at most 4.0 ns | ss -40 C, ss 85 C | 1.624, 1.592 ns | ext | met |
-| read_access_stretch | at most 2.5 ns | ss -40 C, ss 85 C | 1.624, 1.592 ns | ext | met |
-| write_pulse ss -40 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V -40 C | mean 0.642, sigma 0.060: 0.884 ns | sch | met |
-| write_pulse ss 85 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V 85 C | mean 0.462, sigma 0.025: 0.562 ns | sch | met |
+| read_access | at most 4.0 ns | ss -40 C, ss 85 C | 1.940, 1.875 ns | ext | met |
+| read_access_stretch | at most 2.5 ns | ss -40 C, ss 85 C | 1.940, 1.875 ns | ext | met |
+| write_pulse ss -40 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V -40 C | mean 0.873, sigma 0.067: 1.143 ns | sch | met |
+| write_pulse ss 85 C | mean + 4 sigma at most 3.0 ns | ss 1.6 V 85 C | mean 0.626, sigma 0.029: 0.742 ns | sch | met |
 | hold_snm ss -40 C | mean - 4 sigma at least 200 mV | ss 1.6 V -40 C | mean 587.9, sigma 10.3: 546.8 mV | sch | met |
 | hold_snm ss 85 C | mean - 4 sigma at least 200 mV | ss 1.6 V 85 C | mean 590.4, sigma 10.6: 547.9 mV | sch | met |
 | hold_snm ff -40 C | mean - 4 sigma at least 200 mV | ff 1.6 V -40 C | mean 529.1, sigma 10.6: 486.6 mV | sch | met |
 | hold_snm ff 85 C | mean - 4 sigma at least 200 mV | ff 1.6 V 85 C | mean 517.2, sigma 10.8: 474.0 mV | sch | met |
-| rbl_margin | at least 250 mV | ff | 855.2 mV | ext | met |
-| standby_current | at most 5 uA | ff | 0.129 uA | ext | met |
-| macro_power | at most 500 uW | tt | 236.5 uW | ext | met |
+| rbl_margin | at least 250 mV | ff | 855.2 mV | ext column | met |
+| standby_current | at most 5 uA | ff | 0.152 uA | ext | met |
+| macro_power | at most 500 uW | tt | 316.2 uW | ext | met |
 | retention_stretch | bits_ok 256 | tt, VDDA 1.0 V for 200 ns | 256 | ext | met |
-| model_access | at most 10 % | tt, ss, ff, fs, sf | 0.91, 0.85, 1.53, 0.30, 0.85 % | model against ext | met |
-| model_write_pulse | at most 10 % | tt, ss, ff, fs, sf | 0.19, 0.07, 0.38, 0.06, 1.96 % | model against ext | met |
+| model_access | at most 10 % | tt, ss, ff, fs, sf | 1.47, 1.73, 1.27, 2.25, 1.80 % | model against ext | met |
+| model_write_pulse | at most 10 % | tt, ss, ff, fs, sf | 0.31, 0.02, 0.09, 0.07, 0.31 % | model against ext column | met |
 | ctrl_bench_failures, ctrl_bench_reads | 0 failures, at least 1000 reads | Icarus, model at tt | 0 of 1992 | model, RTL | met |
 | ctrl_reset | 0 unknown outputs | Icarus | 0 | RTL on the kit cells' Verilog | met |
-| ctrl_setup_slack, ctrl_hold_slack | at least 0 ns | ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5 % derate | setup 0.000 (latches borrow), hold 0.287 ns | routed | met |
+| ctrl_setup_slack, ctrl_hold_slack | at least 0 ns | ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5 % derate | setup 0.000 (latches borrow), hold 0.295 ns | routed | met |
 | ctrl_route | 0 violations | - | 0 | routed | met |
-| ctrl_power | at least 0.1 uW | tt_025C_1v80 Liberty, 100 MHz | 138.4 uW | routed | met |
+| ctrl_power | at least 0.1 uW | tt_025C_1v80 Liberty, 100 MHz | 245.9 uW | routed | met |
 | write margin fs (project row) | mean - 4 sigma at least 100 mV | fs 1.6 V -40 C | mean 277.3, sigma 14.1: 220.9 mV | sch | met |
-| write pulse fs (project row) | mean + 4 sigma at most 3.0 ns | fs 1.6 V -40 C | mean 0.728, sigma 0.102: 1.136 ns | sch | met |
-| column_read0 (signoff/column.toml) | at most 1.5 ns | tt, ss, ff | 0.536, 0.849, 0.397 ns | ext, column alone | met |
+| write pulse fs (project row) | mean + 4 sigma at most 3.0 ns | fs 1.6 V -40 C | mean 0.933, sigma 0.106: 1.356 ns | sch | met |
+| latch_lead_after_write (project row) | at least 1.4 ns | tt, ss, ff, fs, sf | 3.096, 1.532, 3.596, 2.561, 3.304 ns | ext | met |
+| ctrl_idle_strobes (project row) | at most 0.2 V | every corner | 0.0147 V (ff) | controller alone, kit cells extracted | met |
+| ctrl_latch_before_strobe (project row) | at least 0 ns | every corner | 0.232 ns (ff) | controller alone, kit cells extracted | met |
+| column_read0 (signoff/column.toml) | at most 1.5 ns | tt, ss, ff | 0.537, 0.851, 0.397 ns | ext column | met |
+| core_rwl15 (signoff/core.toml) | at most 0.6 ns | tt, ss, ff | 0.188, 0.318, 0.140 ns | ext core | met |
 
 The model's rows compare its read access with the access sequence run on the macro at the same
-corner, and its shortest write pulse with a search on row 15 of the extracted column (model
-against reference, ns): access 0.998/1.007 (tt), 1.610/1.624 (ss), 0.766/0.778 (ff),
-1.285/1.289 (fs), 0.881/0.889 (sf); write pulse 0.285/0.284, 0.851/0.852, 0.191/0.190,
-1.016/1.015, 0.201/0.197. The four planted faults are caught (`signoff/makeram.toml` three,
-`signoff/column.toml` one). The controller's setup slack is zero because its input latches
-borrow time, which OpenSTA reports as zero slack at their D pins. Against the SDC's 1.2 ns bound
-from CLK to the strobes, FBEN and WWLEN keep 0.13 ns and SAE 0.21 ns at the slow Liberty (the
-flow's timing log in the CI run).
+corner, and its shortest write pulse with a search on row 15 of the extracted column with the
+rest of the row written 0 (model against reference, ns): access 1.151/1.168 (tt), 1.906/1.940
+(ss), 0.877/0.888 (ff), 1.494/1.528 (fs), 1.000/1.018 (sf); write pulse 0.368/0.367,
+1.049/1.049, 0.238/0.238, 1.176/1.177, 0.246/0.245. With the rest of the row written 1 the same
+search gives 0.286, 0.858, 0.192, 1.024 and 0.199 ns, which the model exceeds by 14.9 to 28.7 %
+(`wpulse_ones_error_pct`, recorded, no row). The six planted faults are caught
+(`signoff/makeram.toml` three, `signoff/core.toml` two, `signoff/column.toml` one). The
+controller's setup slack is zero because its input latches borrow time, which OpenSTA reports as
+zero slack at their D pins. Against the SDC's 1.2 ns bound from CLK to the strobes, WWLEN and
+FBEN keep 0.09 ns and SAE 0.15 ns at the slow Liberty (the flow's timing log in the CI run).
 
 The write margin is Q's level through the access device with the loop open, less I2's trip
-(`wpulse.write_margin_mv`). The end-of-cycle gaps at bit 15, measured on the extracted column,
-are in `doc/design_review.rst` (DR-1, DR-3, R-4); the smallest at any corner is 147 ps, SAE
-low to RWL low at ff. The crossings of supply, temperature and process outside the locked
-corners are in `doc/design-notes.md`. Each macro run took 659 to 685 s of analysis (11.0 to
-11.4 minutes, within its 15-minute budget) and each model bench run 300 to 322 s (5.0 to 5.4
-minutes, against 5). Open items (the model bench's time budget, a crossing that signoff cannot
-run) are on `signoff/pending`. The write-pulse rows are measured with the drawn column's wire
-loads on the bench's row since R-11, which lengthened them by about 0.1 ns
-(`doc/design_review.rst`). The pins bench, the macro's sequence with its inputs at exactly the
-setup and hold limits at the pins, read 512 of 512 bits at ss 1.6 V -40 C and ff 1.95 V -40 C
-(`signoff sim`, ext; R-9). The commits after that run change only README.md, doc/ and
-`signoff/pending`.
+(`wpulse.write_margin_mv`). The smallest end-of-cycle gap on the macro bench is 162 ps, SAE
+low to RWL low at ff; `doc/design_review.rst` has the gaps at each corner (DR-1,
+DR-3). The crossings of supply, temperature and process outside the locked corners are in
+`doc/design-notes.md`. Each macro run took up to 1198 s of ngspice (20.0 min) under CI's -j 7
+and held 2.81 GB; each model bench run took 9.5 to 10.2 min. CI's CPU (4.24 h) and time (46.1
+min) are over their budgets of 3.5 h and 45 min, and the model bench over its 5 minutes; these
+and a crossing that signoff cannot run are on `signoff/pending`. The pins bench, the macro's
+sequence with its inputs at exactly the setup and hold limits at the pins, read 512 of 512 bits
+at ss 1.6 V -40 C (`signoff sim` at 2944e45, ext; R-9). The commits after that run change only
+README.md, doc/ and `signoff/pending`.
 
 ## Layout
 
-The drawn column is 4.55 um wide and 58.17 um tall, 264.65 um2 (signoff's `column.area_um2`,
-from `signoff run signoff/column.toml`). Its bitcell tile is 4.55 by 2.70 um, 12.3 um2, repeated
-16 times in one orientation above the periphery (11.77 um of write driver, precharge and keeper,
-sense and output latch), with a dummy tile on top: the cell tile with its WBL strapped to VSS and
-its bitlines cut short of the tile's edges, so that the dummy word lines see a row's gates. WBL,
-RBL, VSS and VDDA run down the column on met2; each row's WWL, FB and RWL cross it on met1; the
-periphery's strobes cross on met3. DL and Q leave at the bottom edge on met2.
+The core is 91.645 um wide and 58.165 um tall, 5,330.5 um2 or 20.82 um2 a bit against the
+architecture's 21 (signoff's `core.area_um2`, from `signoff run signoff/core.toml`); the array's
+bitcell tile alone is 12.3 um2. Sixteen columns sit at the 4.55 um pitch in one orientation,
+bit 0 next to the decoder at the left and bit 15 next to the detector at the right. Each row's
+WWL, FB and RWL cross the array on met1 and each column's WBL, RBL, VSS and VDDA run down it on
+met2. The column strobes (WDEN, WPRE_B, PRE_B, SAE) cross the column periphery on met3 to the
+left edge, where the address, the row enables and ROWS_LOW also leave; DL and Q leave at each
+column's foot on met2. VDDA is strapped on met3 over the dummy row.
+
+![The core: the decoder at the left, 16 columns of 16 rows and a dummy row, the column periphery along the bottom, the detector at the top right](doc/core.png)
+
+| block | size | what is in it |
+|---|---|---|
+| column | 4.55 by 58.17 um | 16 bitcell tiles (4.55 by 2.70 um), a dummy tile on top whose WBL is strapped to VSS and whose bitlines stop short of its edges, and 11.77 um of write driver, precharge and keeper, sense and output latch |
+| decoder | 14.92 by 57.88 um | a row driver tile at the 2.70 um pitch for each row and the dummy row, and two predecoders below them |
+| detector | 3.925 by 7.10 um | the NOR3 of the dummy row's far ends and its buffer to ROWS_LOW |
+| core | 91.645 by 58.165 um | decoder, 16 columns, detector; 3,723 transistors after extraction |
 
 ![The drawn column, turned a quarter to the left: the periphery at the right end](doc/column.png)
 
 ![The periphery and the first two rows](doc/column_bottom.png)
 
-Both pictures come from `make png` (KLayout, `tools/layout_png.py`) on the GDS that
-`make layout` writes.
-
-The row periphery (`layout/rows.tcl`, `make rows`) is drawn as well: 16 row driver tiles at the
-bitcell's 2.70 um pitch and a 17th for the dummy row, two predecoders below them and the
-detector past bit 15. The decoder is 14.92 um wide by 57.88 um, inside the floorplan's 15 um,
-and the detector 3.925 by 7.10 um; both pass DRC, LVS and extraction. Their figures and the
-width's two attempts are in `doc/design-notes.md` (The drawn core).
-
-The core (`layout/core.tcl`, `make core` writes `build/layout/core.gds`) places 16 columns at the
-4.55 um pitch between the decoder and the detector, runs the strobes and the decoder's enables on
-met3 to the left edge, straps VDDA over the dummy tile, returns ROWS_LOW on met3 over row 14, and
-labels every port. It is 91.645 by 58.165 um, 5,330.5 um2 or 20.82 um2 a bit, inside the
-architecture's 21. `signoff run signoff/core.toml` passes DRC, LVS (3,164 devices) and
-extraction, and catches its layout fault; the core's own row is not written yet, so it ends
-SIGNOFF OPEN.
+The pictures come from `make png` (KLayout, `tools/layout_png.py`) on the GDS files that
+`make all` writes into `build/layout/`; the core's picture is of the core at 38cb296. The
+drawing's choices, its failures and the two attempts at the decoder's width are in
+`doc/design-notes.md` (The drawn core).
 
 ## Set-up
 
@@ -160,7 +168,7 @@ The controller's reset test, its testbench around the timed model, and its flow:
     make ctrl_flow
 
 The pin timing at its limits: the macro bench's sequence with every input's 50% point exactly
-1.5 ns before and 0.3 ns after CLK's at the pins (prints `bits_ok`; 9 to 13 minutes on one thread):
+1.5 ns before and 0.3 ns after CLK's at the pins (prints `bits_ok`; 16 minutes on one thread at ss):
 
     signoff sim signoff/makeram.toml pins --corner ss --at vdd=1.6 --at temp=-40 -j 1 --out build/sim/pins
 
@@ -168,11 +176,19 @@ The datasheet's curves (`doc/butterfly.png`, `doc/access.png`, `doc/write1_fs.pn
 
     make plots
 
-The column's layout, its extraction and the schematic column of bits 0 to 14 (after a change
-to `layout/column.tcl` or `cells/column.spice`, commit the regenerated file; signoff's rebuilt
-check holds the committed one equal to the extraction):
+The layouts (`make all` builds them): the column, the decoder and detector, the core, and the
+pictures:
 
     make layout
+    make rows
+    make core
+    make png
+
+`cells/column_sch.spice` is the drawn column's wire loads on a schematic column, generated from
+the column's extraction; no macro bench places it, and the wpulse benches copy its row and
+bitline loads. After a change to `layout/column.tcl` or `cells/column.spice`, regenerate and
+commit it (signoff's rebuilt check holds the committed file equal to the extraction):
+
     make column_sch
 
 CI (`.ci/run`) installs what it uses, builds, runs `make test`, then `signoff run` whole on each
@@ -182,13 +198,13 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 | folder | what |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: bitcell, wdrv, rblpre, sense, olatch, column (the drawn column's schematic), column_sch (generated by `tools/column_sch.py`: the schematic column with the drawn wire loads, which the wpulse benches copy), predec, rowdrv, dummyrow, decoder, core, ctrl_time (kit cells), ctrl (d_cosim and ctrl_time), makeram (the macro) |
+| `cells/` | one SPICE subcircuit a block: bitcell, wdrv, rblpre, sense, olatch, column (16 bitcells, the dummy cell and the periphery, as drawn), column_sch (generated by `tools/column_sch.py`: the schematic column with the drawn wire loads, which the wpulse benches copy), predec, rowdrv, decoder (two predec, 16 rowdrv and the dummy row's), detector (the far end's NOR3 and buffer), core (as drawn, no wire loads), ctrl_time (kit cells by name, with the wire loads between them), ctrl (d_cosim and ctrl_time), makeram (the macro) |
 | `layout/` | `draw.tcl`: the drawing procedures the scripts share; `column.tcl`: the column's layout (`make layout` writes `build/layout/column.gds`); `rows.tcl`: the row driver tile, predecoder, decoder and far-end detector (`make rows` writes `build/layout/decoder.gds` and `detector.gds`); `core.tcl`: the core, 16 columns between the decoder and the detector (`make core`); each one Magic Tcl script on the kit's device generators |
 | `ctrl/` | the controller's SystemVerilog: ctrl (top), ctrl_seq, ctrl_seq_cosim (d_cosim wrapper), ctrl_time (kit cells by name) |
 | `model/` | `makeram_model.sv` (the timed model: makeram_model with the controller, makeram_core), `makeram_model_tb.sv` (the model's figures for the model bench), `params/` (parameter files, copied from the model bench's runs) |
 | `flow/` | the controller's OpenROAD flow: `config.mk`, `constraint.sdc`, `ctrl_flow.sh` |
-| `benches/` | ngspice decks: macro, access, wpulse, snm, rbl, standby, retention (sign-off), decoder and ctrl_order (single blocks), drive (device on-current at a corner), pins (the macro with its inputs at the setup and hold limits at its pins), plot_write1 (a curve); `model/` (the model bench's block runs and references); `harness.spice` (the input buffers) and `dut.spice` (the macro and its loads); `stim/` (generated by `tools/pattern.py`); the controller's testbenches `ctrl_reset_tb.sv` and `ctrl_bench_tb.sv` |
-| `tools/` | measurement code: the SNM butterfly extractor (`snm.py`), the access-time probe (`access.py`), the bit count (`bits.py`); the benches' sequences (`pattern.py`), the schematic column's generator (`column_sch.py`), the layout pictures (`layout_png.py`); the model bench (`model_bench.py`); the datasheet's curves (`plots.py`) |
+| `benches/` | ngspice decks: macro, access, wpulse, snm, rbl, standby, retention (sign-off), ctrl_order (the controller alone: its two rows), rwl (the core alone: its row in `signoff/core.toml`), decoder (the decoder alone), access_rows (every row read with every Q falling: the bound over the rows), drive (device on-current at a corner), pins (the macro with its inputs at the setup and hold limits at its pins), plot_write1 (a curve); `model/` (the model bench's block runs and references); `harness.spice` (the input buffers) and `dut.spice` (the controller, the core and the Q loads); `stim/` (generated by `tools/pattern.py`); the controller's testbenches `ctrl_reset_tb.sv` and `ctrl_bench_tb.sv` |
+| `tools/` | measurement code: the SNM butterfly extractor (`snm.py`), the access-time probe with Q's first change (`access.py`), the bit count (`bits.py`), the input latches' lead after a write (`latch.py`); the benches' sequences (`pattern.py`), the schematic column's generator (`column_sch.py`), the wire-corner crossing on the extracted core (`wire_corner.py`), the layout pictures (`layout_png.py`); the model bench (`model_bench.py`); the datasheet's curves (`plots.py`) |
 | `tests/` | pytest; `cases/` (inputs with known answers, written here; the waveforms generated by `tests/cases/make_cases.py`); `faults/` (the planted faults' patches) |
-| `signoff/` | `makeram.toml` (the macro's configuration, its benches and three planted faults), `makeram.limits.toml` (the locked limits, an exact copy), `column.toml` (the drawn column: DRC, LVS, extraction, one row, the layout fault), `core.toml` (the drawn core: DRC, LVS, extraction, the layout fault), `pending` |
-| `doc/` | `datasheet.md` (the user guide: pins, timing, figures at every corner, the model's use), `design-notes.md` (failures, causes, fixes; crossings; attempts at missed limits), `design_review.rst` (every review finding, its fix and its run), `column.png` and `column_bottom.png` (the column's layout, from `make png`), `butterfly.png`, `access.png`, `write1_fs.png` (from `make plots`) |
+| `signoff/` | `makeram.toml` (the macro's configuration: the drawn core as a leaf, its benches, the project's rows and three planted faults), `makeram.limits.toml` (the locked limits, an exact copy), `column.toml` (the drawn column: DRC, LVS, extraction, one row, a layout fault), `core.toml` (the drawn core: DRC, LVS, extraction, one row, two layout faults), `pending` |
+| `doc/` | `datasheet.md` (the user guide: pins, timing, figures at every corner, the model's use), `design-notes.md` (failures, causes, fixes; crossings; attempts at missed limits), `design_review.rst` (every review finding, its fix and its run), `core.png`, `column.png`, `column_bottom.png` (the layout, from `make png`), `rowdrv.png` (the row driver tile), `butterfly.png`, `access.png`, `write1_fs.png` (from `make plots`) |

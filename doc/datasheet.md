@@ -7,11 +7,12 @@ the FB line opens the cell's latch loop, so the one write bitline drives the sto
 a wide low-threshold NMOS without fighting the opposite inverter. Reads go through a separate
 two-NMOS stack onto a read bitline and never disturb the storage nodes.
 
-You get the macro as transistor netlists, the drawn column's layout script, a timed
+You get the macro as transistor netlists, the layout scripts of its core, a timed
 SystemVerilog model for your processor's simulations, and this datasheet. Every figure below
-names its source: **ext** is a simulation of the macro with the drawn column extracted
-(capacitance only) as bit 15 beside 15 schematic columns, **sch** a schematic block bench, and
-**model** the timed model.
+names its source: **ext** is a simulation of the macro with the whole core drawn and extracted
+(capacitance only) and the controller's kit cells extracted from the kit's layouts, with
+estimated wires between them; **ext column** is the drawn column alone, extracted; **sch** is
+a schematic block bench, and **model** the timed model.
 
 ## Block diagram
 
@@ -20,7 +21,7 @@ names its source: **ext** is a simulation of the macro with the drawn column ext
    |  |  |    |      |      |
  +-v--v--v----v------v------v-+ AL[3:0] DL[15:0] +-------------------------------------------+
  | ctrl: ctrl_seq             |----------------->| core                                      |
- |       ctrl_time (kit cells:|  RWLEN WWLEN     |  decoder: predec x2, rowdrv x16, dummyrow |
+ |       ctrl_time (kit cells:|  RWLEN WWLEN     |  decoder: predec x2, rowdrv x16 + dummy   |
  |       latches, clock gates)|  FBEN WDEN SAE   |    WWL[i] RWL[i] FB[i] --> 16 columns     |
  +-------------^--------------+  PRE_B WPRE_B    |  column x16: bitcell x16, wdrv, rblpre,   |
                |      ROWS_LOW (dummy row, far end)  sense, olatch --> Q[bit]               |
@@ -59,7 +60,7 @@ starts no access. Memory contents are unknown at power-up and are kept through r
 | clock period | at least 10 ns (100 MHz), high phase 5 ns |
 | input setup (EN, WE, A, D to CLK rising) | 1.5 ns |
 | input hold (CLK rising to EN, WE, A, D changing) | 0.3 ns |
-| read access (CLK rising to Q valid) | at most 4.0 ns at the worst corner; figures below |
+| read access (CLK rising to Q valid) | at most 4.0 ns at the worst corner, Q loaded by one kit inverter (sky130_fd_sc_hd__inv_1), no wire; figures below |
 
 ```
                            edge k                                  edge k+1
@@ -70,16 +71,17 @@ starts no access. Memory contents are unknown at power-up and are kept through r
                               |<-- t_acc -->|
 ```
 
-Inputs may change freely outside the setup and hold window. The testbenches drive the
+A wire on Q adds delay that the figures and the model do not carry. Inputs may change freely
+outside the setup and hold window. The testbenches drive the
 complement of the next value from 0.3 ns after each rising edge until 1.5 ns before the next.
 Setup is 1.5 ns and hold 0.3 ns; t_acc is the read access. The pins bench drives the macro
 bench's sequence straight onto the pins with every input's 50% point exactly at these limits:
-all 512 bits read right at ss 1.6 V -40 C and at ff 1.95 V -40 C, and the input latches close
-35 to 55 ps after CLK (`signoff sim`, bit 15 extracted). A clock high phase much shorter than
-5 ns is not supported: the controller ends a write only after the dummy row reports its word
-lines low, and with a phase shorter than the word lines' rise (0.42 ns at tt, `t_clk_rwl_ns` in
-model/params/tt.txt) the write drivers are released before the row has risen. The timed model
-leaves such a word unknown.
+all 512 bits read right at ss 1.6 V -40 C, and the input latches close 70 ps after CLK
+(`signoff sim` at 2944e45, ext). Other corners were not run on this build. A clock high phase
+much shorter than 5 ns is not supported: the controller ends a write only after the dummy row
+reports its word lines low, and with a phase shorter than the word lines' rise (0.56 ns at tt,
+`t_clk_rwl_ns` in model/params/tt.txt) the write drivers are released before the row has risen.
+The timed model leaves such a word unknown.
 
 ## Operation
 
@@ -108,8 +110,9 @@ low.
 
 ## Characteristics
 
-The figures come from the CI run named in README.md (`.ci/run`, which runs `signoff run` on
-each configuration). Corner conditions are those of the corner unless a row says otherwise.
+The figures come from the CI run of 0b74815 (`.ci/run` on a clean clone, which runs `signoff
+run` on each configuration), with each Q loaded by one kit inverter and no wire. Corner
+conditions are those of the corner unless a row says otherwise.
 
 ### Read access
 
@@ -118,36 +121,38 @@ that makes every Q rise and fall.
 
 | corner | access, transistors | access, model | source of the transistor figure |
 |---|---|---|---|
-| tt | 1.007 ns | 0.998 ns | model bench reference, ext |
-| ss, -40 C | 1.624 ns (Q rising 1.070, falling 1.624) | 1.610 ns | access bench, ext |
-| ss, 85 C | 1.592 ns (Q rising 0.967, falling 1.592) | | access bench, ext |
-| ff | 0.778 ns | 0.766 ns | model bench reference, ext |
-| fs | 1.289 ns | 1.285 ns | model bench reference, ext |
-| sf | 0.889 ns | 0.881 ns | model bench reference, ext |
+| tt | 1.168 ns | 1.151 ns | model bench reference, ext |
+| ss, -40 C | 1.940 ns (Q rising 1.320, falling 1.940) | 1.906 ns | access bench, ext |
+| ss, 85 C | 1.875 ns (Q rising 1.176, falling 1.875) | | access bench, ext |
+| ff | 0.888 ns | 0.877 ns | model bench reference, ext |
+| fs | 1.528 ns | 1.494 ns | model bench reference, ext |
+| sf | 1.018 ns | 1.000 ns | model bench reference, ext |
 
 A read of a zero (RBL discharged, Q falling) is the slower edge in the access bench at ss and
-in the model at every corner. The output latch closes 2.07 ns (ss, -40 C) and 1.91 ns (ss,
+in the model at every corner. The output latch closes 2.81 ns (ss, -40 C) and 2.46 ns (ss,
 85 C) before bit 15's sense output moves again after the read (access bench, ext).
 
 ### Write pulse
 
 The shortest word-line pulse (WWL, 50 % to 50 % at the cell) that leaves both storage nodes
-within 10 % of the rails once the loop closes, the worse of writing 0 and writing 1. In a normal
-cycle WWL is high for about 4.5 ns.
+within 10 % of the rails once the loop closes, the worse of writing 0 and writing 1. The figures
+hold for the rest of the row written 0, the word that needs the longest pulse: the other cells'
+access devices then conduct, and their channel charge slows WWL. In a normal cycle WWL is high
+for about 4.5 ns.
 
 | condition | mean | sigma | mean + 4 sigma | source |
 |---|---|---|---|---|
-| ss, 1.6 V, -40 C | 0.642 ns | 0.060 ns | 0.884 ns | wpulse bench, 30 samples, sch |
-| ss, 1.6 V, 85 C | 0.462 ns | 0.025 ns | 0.562 ns | wpulse bench, 30 samples, sch |
-| fs, 1.6 V, -40 C | 0.728 ns | 0.102 ns | 1.136 ns | wpulse bench, 30 samples, sch |
+| ss, 1.6 V, -40 C | 0.873 ns | 0.067 ns | 1.143 ns | wpulse bench, 30 samples, sch |
+| ss, 1.6 V, 85 C | 0.626 ns | 0.029 ns | 0.742 ns | wpulse bench, 30 samples, sch |
+| fs, 1.6 V, -40 C | 0.933 ns | 0.106 ns | 1.356 ns | wpulse bench, 30 samples, sch |
 
-| corner | nominal cell, model | row 15 of the drawn column | source |
-|---|---|---|---|
-| tt | 0.285 ns | 0.284 ns | model bench: model, ext |
-| ss | 0.851 ns | 0.852 ns | model bench: model, ext |
-| ff | 0.191 ns | 0.190 ns | model bench: model, ext |
-| fs | 1.016 ns | 1.015 ns | model bench: model, ext |
-| sf | 0.201 ns | 0.197 ns | model bench: model, ext |
+| corner | nominal cell, model | row 15 of the drawn column, rest of the row 0 | the same, rest of the row 1 | source |
+|---|---|---|---|---|
+| tt | 0.368 ns | 0.367 ns | 0.286 ns | model bench: model, ext column |
+| ss | 1.049 ns | 1.049 ns | 0.858 ns | model bench: model, ext column |
+| ff | 0.238 ns | 0.238 ns | 0.192 ns | model bench: model, ext column |
+| fs | 1.176 ns | 1.177 ns | 1.024 ns | model bench: model, ext column |
+| sf | 0.246 ns | 0.245 ns | 0.199 ns | model bench: model, ext column |
 
 ### Power
 
@@ -156,23 +161,24 @@ VDD plus VDDA at 100 MHz, alternating checkerboard reads and writes, without the
 
 | corner | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| power | 236.5 uW | 163.1 uW | 298.0 uW | 182.6 uW | 285.8 uW |
+| power | 316.2 uW | 217.7 uW | 392.6 uW | 245.5 uW | 378.5 uW |
 
-The controller adds 138.4 uW at the typical Liberty and 100 MHz, with an input activity of 0.5
+The controller adds 245.9 uW at the typical Liberty and 100 MHz, with an input activity of 0.5
 (`make ctrl_flow`, routed).
 
 ### Standby and leakage
 
-With the clock stopped low and EN low, at ff (1.95 V, 85 C), the macro draws 0.129 uA storing
-all zeros and 0.099 uA storing all ones, of which the array draws 0.053 and 0.028 uA and the
-controller 0.011 uA (standby bench, ext). The model's `LEAK_UA` for all zeros and all ones:
+With the clock stopped low and EN low, at ff (1.95 V, 85 C), the macro draws 0.152 uA storing
+all zeros and 0.132 uA storing all ones, of which the array draws 0.056 and 0.031 uA and the
+controller 0.016 uA with zeros stored (standby bench, ext). The model's `LEAK_UA` for all zeros
+and all ones:
 
 | corner | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| zeros | 0.0147 uA | 0.0106 uA | 0.106 uA | 0.0114 uA | 0.149 uA |
-| ones | 0.0137 uA | 0.0102 uA | 0.073 uA | 0.0111 uA | 0.085 uA |
+| zeros | 0.0154 uA | 0.0111 uA | 0.105 uA | 0.0128 uA | 0.151 uA |
+| ones | 0.0144 uA | 0.0107 uA | 0.073 uA | 0.0125 uA | 0.087 uA |
 
-At ff the model is 18 % under the transistors' 0.129 uA for all zeros; no row binds the model's
+At ff the model is 31 % under the transistors' 0.152 uA for all zeros; no row binds the model's
 leakage.
 
 ### Retention
@@ -189,16 +195,17 @@ read back correctly at tt (retention bench, ext). No lower voltage was run.
 | hold SNM, mean - 4 sigma | ff, 1.6 V, -40 C | 486.6 mV (mean 529.1, sigma 10.6) | snm bench, 30 samples, sch |
 | hold SNM, mean - 4 sigma | ff, 1.6 V, 85 C | 474.0 mV (mean 517.2, sigma 10.8) | snm bench, 30 samples, sch |
 | write level above I2's trip, mean - 4 sigma | fs, 1.6 V, -40 C | 220.9 mV (mean 277.3, sigma 14.1) | wpulse bench, 30 samples, sch |
-| RBL above the sense trip, worst leakage pattern | ff | 855.2 mV (trip 1.085 V) | rbl bench, ext |
-| smallest end-of-cycle gap at bit 15 | tt, ss, ff, fs, sf | 190, 293, 147, 235, 179 ps | macro bench, ext |
+| RBL above the sense trip, worst leakage pattern | ff | 855.2 mV (trip 1.085 V) | rbl bench, ext column |
+| smallest end-of-cycle gap | tt, ss, ff, fs, sf | 215, 355, 162, 265, 195 ps | macro bench, ext |
+| input latches open before CLK rises, after a write | tt, ss, ff, fs, sf | 3.10, 1.53, 3.60, 2.56, 3.30 ns | macro bench, ext |
 
 ### Controller timing
 
 | figure | value | source |
 |---|---|---|
 | worst setup slack, slow and fast Liberty, 5 % derate | 0.000 ns (the input latches borrow) | `make ctrl_flow`, routed |
-| worst hold slack | 0.287 ns (fast Liberty) | `make ctrl_flow`, routed |
-| CLK to RWLEN, WWLEN, FBEN, SAE, slow Liberty | at most 1.07 ns, against a 1.2 ns bound | `make ctrl_flow`, routed |
+| worst hold slack | 0.295 ns (fast Liberty) | `make ctrl_flow`, routed |
+| CLK to RWLEN, WWLEN, FBEN, SAE, slow Liberty | at most 1.11 ns, against a 1.2 ns bound | `make ctrl_flow`, routed |
 | detailed-route violations | 0 | `make ctrl_flow` |
 
 ## Curves
@@ -212,37 +219,40 @@ largest square of each lobe (snm bench, sch).
 
 Three reads at bit 15, from CLK through SAE and RWL to RBL, SO and Q: a 0 over a 1 and a 0 over a
 0 in word 15, where Q pulses before it is valid, then a 1 in word 1 (access bench at ss, 1.6 V,
--40 C, ext).
+-40 C, drawn at b44da46 on the extracted core with the controller's kit cells as the kit's
+transistor netlists, where the access bench gave 1.763 ns against the 1.940 ns above).
 
 ![Write of a one at fs, 1.6 V, -40 C](write1_fs.png)
 
 A write of a one at the kit's fs corner, 1.6 V, -40 C, with the full 4.5 ns pulse: Q rises
 through the access device to about 0.82 V, I2 flips, and the cell is full-rail well before FB
-returns (plot_write1 bench, sch).
+returns (plot_write1 bench, sch, drawn at 9b6795c; the row's other cells take the same data,
+not the zeros of the write-pulse figures).
 
 `make plots` runs the three benches (`tools/plots.py`) and redraws these pictures.
 
 ## Layout
 
-The column is drawn: 4.55 um wide and 58.17 um tall, 264.65 um2 (`signoff run
-signoff/column.toml`, DRC and LVS clean). Its bitcell tile is 4.55 by 2.70 um, and a dummy tile
-above row 15 carries the dummy word lines. WBL, RBL, VSS and VDDA run down the column on met2,
-each row's WWL, FB and RWL cross it on met1, and the periphery's strobes (WDEN, WPRE_B, PRE_B,
-SAE) cross it on met3, so that columns placed side by side join them. DL and Q leave at the
-bottom edge on met2. The core places 16 columns between the decoder and the detector: 91.645
-by 58.165 um, 5,330.5 um2 or 20.82 um2 a bit (`signoff run signoff/core.toml`, DRC and LVS
-clean). The cell's NMOS are nfet_01v8_lvt under one implant over the tile's N row.
+The core is 91.645 by 58.165 um, 5,330.5 um2 or 20.82 um2 a bit (`signoff run
+signoff/core.toml`, DRC and LVS clean). Its 16 columns sit at a 4.55 um pitch in one
+orientation, bit 0 next to the row decoder at the left and bit 15 next to the detector at the
+right. A column holds 16 bitcell tiles of 4.55 by 2.70 um, a dummy tile above them that carries
+the dummy row's word lines, and the write driver, precharge, sense and output latch below them.
+Each row's WWL, FB and RWL cross the array on met1; each column's WBL, RBL, VSS and VDDA run down
+it on met2. The address (AL), the row enables, the column strobes (WDEN, WPRE_B, PRE_B, SAE) and
+ROWS_LOW meet the controller at the core's left edge on met3; DL and Q leave at each column's
+foot on met2. The cell's NMOS are nfet_01v8_lvt under one implant over the tile's N row.
 
-![The drawn column, turned a quarter to the left](column.png)
+![The core: the decoder at the left, the 16 columns, the column periphery along the bottom and the detector at the top right](core.png)
 
-`make layout` writes the GDS (build/layout/column.gds) and `make png` the picture.
+`make all` writes the GDS files into build/layout/ and `make png` the picture.
 
 ## Views
 
 | view | where | use |
 |---|---|---|
 | transistor netlists | `cells/*.spice`, one block a file; `cells/makeram.spice` is the macro | ngspice with the sky130A models |
-| drawn column | `layout/column.tcl` (Magic Tcl on the kit's device generators) | `make layout` |
+| drawn core | `layout/column.tcl`, `layout/rows.tcl`, `layout/core.tcl` (Magic Tcl on the kit's device generators, with `layout/draw.tcl`) | `make all` writes `build/layout/core.gds` |
 | timed model | `model/makeram_model.sv`, with the controller's RTL in `ctrl/` | processor simulations in Icarus or another SystemVerilog simulator |
 | model parameters | `model/params/<corner>.txt` | one file a corner, read at time 0 |
 | controller flow | `flow/` (OpenROAD flow scripts, sky130_fd_sc_hd) | `make ctrl_flow` |
@@ -261,6 +271,9 @@ leakage for its value, plus the periphery's.
 | A[3:0], D[15:0] | in | wire |
 | Q[15:0] | out | wire |
 | LEAK_UA | out | real (uA) |
+
+Its delays hold for Q loaded by one kit inverter (sky130_fd_sc_hd__inv_1), no wire. A wire on
+Q adds delay that the figures and the model do not carry.
 
 Its controller half is the real controller RTL (`ctrl/ctrl.sv`, `ctrl_seq.sv`, `ctrl_time.sv`)
 on the kit cells' own Verilog, at zero delay. Its core half answers the strobes with the delays
@@ -297,11 +310,11 @@ The macro is built from these blocks, one SPICE subcircuit a file in `cells/`.
 | rblpre | RBL PRE_B SO VDD |
 | sense | RBL SO VDD VSS |
 | olatch | SO SAE Q VDD VSS |
-| column, column_sch | WWL0..15 FB0..15 RWL0..15 WWLD FBD RWLD DL WDEN WPRE_B PRE_B SAE Q RBL WBL VDD VDDA VSS |
+| column | WWL0..15 FB0..15 RWL0..15 WWLD FBD RWLD DL WDEN WPRE_B PRE_B SAE Q RBL WBL VDD VDDA VSS |
 | predec | A1 A0 P0 P1 P2 P3 VDD VSS |
 | rowdrv | PA PB RWLEN WWLEN FBEN WWL RWL FB VDD VSS |
-| dummyrow | RWLEN WWLEN ROWS_LOW VDD VSS |
-| decoder | AL3..0 RWLEN WWLEN FBEN WWL0..15 RWL0..15 FB0..15 ROWS_LOW VDD VSS |
+| detector | WWLD RWLD FBD ROWS_LOW VDD VSS |
+| decoder | AL3..0 RWLEN WWLEN FBEN WWL0..15 RWL0..15 FB0..15 WWLD RWLD FBD VDD VSS |
 | core | AL3..0 DL0..15 RWLEN WWLEN FBEN WDEN SAE PRE_B WPRE_B ROWS_LOW Q0..15 VDD VDDA VSS |
 | ctrl_time | CLK RD_REQ WR_REQ A3..0 D0..15 ROWS_LOW AL3..0 DL0..15 RWLEN WWLEN FBEN WDEN SAE PRE_B WPRE_B VDD VSS |
 | ctrl | CLK EN WE A3..0 D0..15 RST_N ROWS_LOW AL3..0 DL0..15 RWLEN WWLEN FBEN WDEN SAE PRE_B WPRE_B VDD VSS |

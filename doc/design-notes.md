@@ -684,6 +684,18 @@ trip comes first, and the model bench prints `model_t_q_first_ns` beside the tra
   stopped, as it first runs the clean specification whole. The model's rowpath run on the
   same copy completes with t_clk_sae_ns 0.172 against 0.423 ns (ss -40 C, sch). The bitcell
   fault circuit_fb_gate still reaches hold_snm_mean_ss_85C through the snm bench.
+- Then: read_access reran two access runs on the extracted core for the fault (about 10 min of
+  CPU). The controller's own bench, ctrl_order (the timing half alone on transistors, about
+  30 s a corner), now carries two project rows at every corner: no strobe rises above 0.2 V in
+  an idle or a reset cycle (`ctrl_idle_strobes`), and the input latches close before any strobe
+  rises (`ctrl_latch_before_strobe`, DR-2). circuit_sae_clock names ctrl_idle_strobes: on a
+  patched copy at ff (`signoff sim signoff/makeram.toml ctrl_order --corner ff`) SAE reached
+  1.982 V in the idle cycle, against 0.0085 V for WDEN, the highest strobe, on the clean copy at
+  ss.
+- The row driver's layout fault is core_wwl_strap in signoff/core.toml: the tile loses the
+  contact from its WWL driver's left drain column to the WWL strap, so those fingers drive a net
+  of their own in every row; lvs catches it. core_vdda_via (column 0's VDDA left off the strap)
+  stays beside it. Both caught in `signoff run signoff/core.toml`.
 
 ### WWL low to FB high on the wire-less schematic core
 - Seen: the access bench on the schematic core gave 44.3 ps from WWL15 low to FB15 high at ff
@@ -908,9 +920,11 @@ OPEN) printed the same figures; it runs the macro bench at tt alone for now.
 
 ## Attempts at missed limits
 
-Every row of the specification and of the project is met in the CI run of 2f68d8e (see
+Every row of the specification and of the project is met in the CI run of 0b74815 (see
 README). `signoff/pending` holds the project's own open items only: the model bench's time
-budget below and the wire-corner crossing that signoff cannot run.
+budget below, CI's own time and CPU budgets (46.1 min and 4.24 h in that run, against 45 min
+and 3.5 h; no attempt at them is recorded yet) and the wire-corner crossing that signoff cannot
+run.
 
 The core's area (21 um2 a bit) was missed by the first cut of the row periphery and met by its
 repack, at 20.82 um2 a bit. Both attempts are under The drawn core (The core's area).
