@@ -1,8 +1,8 @@
 """ctrl/ctrl_time.sv and cells/ctrl_time.spice hold the same kit-cell instances.
 
 The RTL instantiates sky130_fd_sc_hd cells by name; the SPICE subcircuit runs
-the same cells, each extracted from the kit's layout, and adds the wire loads. This test reads both and
-requires, for every instance: the same name (SPICE adds the X prefix), the same
+the same cells, each extracted from the kit's layout, and adds wire loads. This
+test reads both and requires, for every instance: the same name (SPICE adds the X prefix), the same
 cell, and the same net on each logic pin (pin order from the kit's SPICE
 library); the SPICE power pins on VSS (VGND, VNB) and VDD (VPB, VPWR). Bus bits
 A[3] are A3 in SPICE; 1'b1 and 1'b0 are VDD and VSS. Names compare without
@@ -117,18 +117,23 @@ def kit_pins(path):
 
 
 def parse_spice(path, pins_of):
-    """Return (ports, {instance: (cell, {pin: net})}) of .subckt ctrl_time."""
+    """Return (ports, {instance: (cell, {pin: net})}, {capacitor: (net, farads)}) of
+    .subckt ctrl_time; each capacitor is a wire load from a net to VSS."""
     lines = _spice_lines(path)
     starts = [i for i, l in enumerate(lines) if l.startswith(".subckt ctrl_time ")]
     if len(starts) != 1:
         raise ValueError(f"{path}: want one .subckt ctrl_time, found {len(starts)}")
     ports = lines[starts[0]].split()[2:]
-    insts = {}
+    insts, wires = {}, {}
     for line in lines[starts[0] + 1:]:
         if line.startswith(".ends"):
             break
         f = line.split()
         if f[0].startswith("c"):
+            m = re.fullmatch(r"([\d.]+)([fp])", f[3]) if len(f) == 4 else None
+            if not m or f[2] != "vss":
+                raise ValueError(f"{path}: {f[0]}: want 'C NAME NET VSS VALUEf'")
+            wires[f[0]] = (f[1], float(m.group(1)) * {"f": 1e-15, "p": 1e-12}[m.group(2)])
             continue
         if not f[0].startswith("x"):
             raise ValueError(f"{path}: {f[0]}: ctrl_time holds kit-cell instances and wire loads only")
@@ -144,25 +149,7 @@ def parse_spice(path, pins_of):
         raise ValueError(f"{path}: .subckt ctrl_time has no .ends")
     if not insts:
         raise ValueError(f"{path}: no instance in ctrl_time")
-    return ports, insts
-
-
-def parse_wires(path):
-    """{capacitor: (net, farads)} of .subckt ctrl_time: each a wire load from a net to VSS."""
-    lines = _spice_lines(path)
-    start = next(i for i, l in enumerate(lines) if l.startswith(".subckt ctrl_time "))
-    wires = {}
-    for line in lines[start + 1:]:
-        if line.startswith(".ends"):
-            break
-        f = line.split()
-        if not f[0].startswith("c"):
-            continue
-        m = re.fullmatch(r"([\d.]+)([fp])", f[3]) if len(f) == 4 else None
-        if not m or f[2] != "vss":
-            raise ValueError(f"{path}: {f[0]}: want 'C NAME NET VSS VALUEf'")
-        wires[f[0]] = (f[1], float(m.group(1)) * {"f": 1e-15, "p": 1e-12}[m.group(2)])
-    return wires
+    return ports, insts, wires
 
 
 @pytest.fixture(scope="module")
@@ -172,19 +159,19 @@ def views():
 
 
 def test_same_ports(views):
-    (rtl_ports, _), (spice_ports, _) = views
+    (rtl_ports, _), (spice_ports, _, _) = views
     assert len(spice_ports) == len(set(spice_ports)), "a SPICE port twice"
     assert set(spice_ports) - SUPPLIES == rtl_ports
     assert spice_ports[-2:] == ["vdd", "vss"]
 
 
 def test_same_instances(views):
-    (_, rtl), (_, spice) = views
+    (_, rtl), (_, spice, _) = views
     assert sorted(rtl) == sorted(spice)
 
 
 def test_same_cells_and_nets(views):
-    (_, rtl), (_, spice) = views
+    (_, rtl), (_, spice, _) = views
     wrong = []
     for name, (cell, pins) in sorted(rtl.items()):
         s_cell, s_pins = spice[name]
@@ -203,9 +190,8 @@ def test_same_cells_and_nets(views):
 def test_wire_loads_on_real_nets(views):
     # Each wire load sits on a port or on a net that an instance uses, and the latch enable,
     # which spans the strip, carries one.
-    (_, _), (spice_ports, spice) = views
+    _, (spice_ports, spice, wires) = views
     nets = set(spice_ports) | {net for _, pins in spice.values() for net in pins.values()}
-    wires = parse_wires(SPICE)
     strays = [f"{name} on {net}" for name, (net, _) in wires.items() if net not in nets]
     assert not strays, "wire loads on no net: " + ", ".join(strays)
     assert any(net == "lopen" and farads > 0 for net, farads in wires.values())
