@@ -45,9 +45,9 @@ Xu_drv_wpre pre_on VSS VSS VDD VDD WPRE_B sky130_fd_sc_hd__inv_8
 * Latch enable: !CLK & ROWS_LOW, so the latches open as soon as the far end of
 * the rows is back in hold. A new DL then moves only WBL, as no word line is up.
 * Two nor2b_4, each for 10 latch gates (1.75 fF each) and their half of the
-* strip, about 33 fF: through the two-high PMOS stack one nor2b_4 took 0.73 ns
-* from ROWS_LOW to all 20 at ss, two take 0.51 ns. Each closes its latches
-* directly on CLK rising.
+* strip, about 33 fF: through the two-high PMOS stack one nor2b_4 took 0.76 ns
+* from ROWS_LOW to all 20 at ss (macro bench), two take 0.54 ns. Each closes
+* its latches directly on CLK rising.
 Xu_lopen CLK ROWS_LOW VSS VSS VDD VDD lopen sky130_fd_sc_hd__nor2b_4
 Xu_lopen_hi CLK ROWS_LOW VSS VSS VDD VDD lopen_hi sky130_fd_sc_hd__nor2b_4
 
