@@ -111,7 +111,8 @@ min) are over their budgets of 3.5 h and 45 min, and the model bench over its 5 
 and a crossing that signoff cannot run are on `signoff/pending`. The pins bench, the macro's
 sequence with its inputs at exactly the setup and hold limits at the pins, read 512 of 512 bits
 at ss 1.6 V -40 C (`signoff sim` at 2944e45, ext; R-9). The commits after that run change only
-README.md, doc/ and `signoff/pending`.
+README.md, doc/, `signoff/pending`, a comment in cells/ctrl_time.spice and
+tests/test_ctrl_time.py (one pass over the subcircuit, the same checks; `make test` passes).
 
 ## Layout
 
